@@ -1,0 +1,3 @@
+* skordel_fill_1: filler, rails and ties only
+.subckt skordel_fill_1 VDD VSS
+.ends

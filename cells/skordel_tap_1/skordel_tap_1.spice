@@ -1,0 +1,3 @@
+* skordel_tap_1: well and substrate tie
+.subckt skordel_tap_1 VDD VSS
+.ends

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan followed later. Each row
+below is a case that failed in the plan, what the design does about it, and the test or run that covers
+it. A row whose part is not built yet names its row in signoff/pending and the part that will close it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - c4m-flexcell's cells have vertical Metal1 pin columns 0.21 um wide, which cannot hold a Via1 on a
+       Metal2 track, so no pin reaches two tracks
+     - high
+     - every cell with signal pins is placed by our own generator (skordel/layout) with horizontal pin
+       bars; flexcell is not used for placement
+     - tests/test_pinrule.py on every committed LEF; pin access on the sampler is pending
+       (unbuilt:block:sampler)
+   * - R2
+     - a strike on x1 drives it below ground, its pass device turns on with LOAD low and drags a shared,
+       weakly driven D, which turns on x3's pass device (flip from 554 fC at ss, 200 ps)
+     - high
+     - each pass device of skordel_dicelatch_1 has its own driver (w1 to w4); no net but the supplies
+       joins x1 and x3, or x2 and x4, through a channel
+     - LVS against cells/skordel_dicelatch_1/skordel_dicelatch_1.spice; the upset bench that drives D
+       through the cell's input is pending (skordel:spec:dicelatch_single_node)
+   * - R3
+     - setup at the raw pass and fail edge gives a clock-to-output delay that grows without bound and
+       moves with the time step
+     - high
+     - constraints at 10 % clock-to-output growth on the kit's 4 x 4 grid, probed at 0.7 times
+     - pending with the characteriser (skordel:liberty, skordel:arcs)
+   * - R4
+     - 49 copies of a latch in one transient took 165 s at ss against 2 s for one copy
+     - high
+     - one grid point per transient, one ngspice process per arc, arcs in parallel; budget kept in
+       core-minutes
+     - pending with the characteriser; each make step prints its wall and CPU time
+   * - R5
+     - Q buffered from one storage node sits at the wrong rail for 209 to 435 ps after a single-node
+       strike although the stored value recovers
+     - medium
+     - Q comes from a C-element on x2 and x4 with a keeper and two inverting stages; the stored value is
+       judged on the storage nodes
+     - logic check of skordel_dicelatch_1 at tt and ss; the glitch row is pending
+       (skordel:spec:dicelatch_single_node_output)
+   * - R6
+     - with ERR tied to VSS, every check of the TMR latch passes because ERR's function is "0"
+     - medium-high
+     - err_misses row on the upset bench; the Verilog model keeps three state bits
+     - pending (unbuilt:cell:skordel_tmrlatch_1)
+   * - R7
+     - storage nodes named B0_X1 or X1 are not found in the flattened netlist
+     - medium
+     - the storage nodes are labelled on Metal1 with the schematic's flat names (x1 to x4)
+     - LVS matches the labels to the schematic nets; the bench test with a garbled name is pending
+       (unbuilt:bench:seu)
+   * - R8
+     - a DC operating point leaves x1 to x4 at mid-rail, drawing 18 uA
+     - medium
+     - every state is reached by a write in a transient
+     - pending with the upset bench (unbuilt:bench:seu)
+   * - R9
+     - the edge-to-edge well tie and shared well make two separate NWells impossible in the
+       isolated-well latch
+     - medium
+     - the isolated-well latch is a stated exception in doc/template.rst
+     - pending (unbuilt:cell:skordel_dicelatchiso_1)
+   * - R10
+     - the upset bench at three fall times and two corners took 19 of 20 sign-off minutes
+     - medium
+     - three charges without bisection for single nodes; pair bisection at 50 ps only
+     - pending with the upset bench (unbuilt:bench:seu)
+   * - R11
+     - ring oscillators without their own configurations fail the test chip's levels check; one pad per
+       stage error grows the die
+     - medium
+     - each ring oscillator gets a configuration; error and parity chain through the stages
+     - pending (unbuilt:block:ringosc_skordel, unbuilt:block:ringosc_kit, unbuilt:block:chain)
+   * - R12
+     - tracing storage nodes through Activ joins each drain to its source, so every spacing is 0
+     - low
+     - the pair check traces Activ less GatPoly
+     - pending (unbuilt:bench:pairs)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - the flip-flop upset bench strikes with one resting CLK level, so the transparent stage is rewritten
+       before the check and a weak holding stage is never judged
+     - high
+     - strike and judge the holding stage at both CLK levels and report the worse
+     - not built yet; the rule is in unbuilt:bench:seu_diceff_clock_levels
+   * - S2
+     - characterisation at three corners with 7 x 7 delay and 4 x 4 constraint tables does not fit
+       60 minutes on 2 cores
+     - high
+     - budget three corners and every planned cell before the characteriser is written; smaller grids
+       and constraint searches seeded from their neighbours
+     - not built yet; unbuilt:budget:ci_three_corners
+   * - S3
+     - the pair check stops at GatPoly, so a drain reached only through a poly jumper is never measured
+     - high
+     - trace GatPoly and its contacts, and fail unless each storage node has every NMOS and PMOS drain
+       of the schematic
+     - not built yet; the rule is in unbuilt:bench:pairs
+   * - S4
+     - the chain merges every stage's error bit into one, so copy upsets can be neither counted nor
+       located
+     - medium
+     - error and parity capture flip-flops in each stage, loaded on READBACK and shifted out
+     - not built yet; the rule is in unbuilt:block:chain

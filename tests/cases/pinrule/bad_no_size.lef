@@ -1,0 +1,18 @@
+# MACRO without SIZE
+VERSION 5.8 ;
+
+MACRO pin_bad
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SITE skordel_site ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.4 0.865 2.61 ;
+    END
+  END D
+END pin_bad
+
+END LIBRARY

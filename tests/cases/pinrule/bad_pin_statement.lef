@@ -1,0 +1,20 @@
+# PIN statement that the check does not read
+VERSION 5.8 ;
+
+MACRO pin_bad
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SITE skordel_site ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.4 0.865 2.61 ;
+    END
+  END D
+END pin_bad
+
+END LIBRARY

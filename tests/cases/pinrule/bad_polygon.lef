@@ -1,0 +1,19 @@
+# POLYGON in a PORT
+VERSION 5.8 ;
+
+MACRO pin_bad
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SITE skordel_site ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0.095 2.4 0.865 2.4 0.865 2.61 0.095 2.61 ;
+    END
+  END D
+END pin_bad
+
+END LIBRARY

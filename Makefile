@@ -35,12 +35,13 @@ build/gds/%.gds: skordel/cells/%.py $(LAYOUT_SOURCES) $(VENV)/.done
 lef: $(LEF)
 build/lef/skordel_site.lef: skordel/views/lef.py skordel/template.py $(VENV)/.done
 	$(PY) -m skordel.views.lef --site $@
-build/lef/%.lef: build/gds/%.gds cells/%/%.v skordel/views/lef.py $(VENV)/.done
+.SECONDEXPANSION:
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v skordel/views/lef.py $(VENV)/.done
 	$(PY) -m skordel.views.lef --cell $* --gds $< --verilog cells/$*/$*.v --out $@
 
 # extracted netlists, as sign-off simulates them
 extract: build/extracted/.done
-build/extracted/.done: $(GDS) $(CELLS:%=cells/%/%.spice) $(CONFIGS)
+build/extracted/.done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIGS)
 	$(TIMED) signoff extract signoff/skordel.toml $(CELLS)
 	touch $@
 

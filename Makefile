@@ -15,10 +15,10 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/skordel_site.lef
 
 TIMED = /usr/bin/time -f "step $@: %e s wall, %U s user, %S s system"
 
-.PHONY: all venv gds lef extract views test pytest signoff clean
+.PHONY: all venv gds lef extract views sampler pinaccess pins test pytest signoff study clean
 .DELETE_ON_ERROR:
 
-all: lef extract
+all: lef extract sampler
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -45,15 +45,40 @@ build/extracted/.done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spic
 	$(TIMED) signoff extract signoff/skordel.toml $(CELLS)
 	touch $@
 
+# routed block of every row cell
+sampler: build/sampler/6_final.gds
+build/platform/platform.tcl: flow/platform.py skordel/template.py $(wildcard lef/*.lef) $(VENV)/.done
+	$(PY) -m flow.platform --out build/platform --lef lef
+build/sampler/6_final.odb: flow/sampler/run.tcl flow/sampler/sampler.v build/platform/platform.tcl
+	mkdir -p build/sampler
+	$(TIMED) openroad -no_init -exit -log build/sampler/run.log flow/sampler/run.tcl >/dev/null || { tail -20 build/sampler/run.log; exit 1; }
+	grep '^sampler:' build/sampler/run.log
+build/sampler/6_final.gds: build/sampler/6_final.odb flow/merge_gds.py $(GDS)
+	$(PY) -m flow.merge_gds build/sampler/6_final.def $@
+
+# access points of the router, by cell and pin; phony so that a report with misses is kept
+pinaccess: build/sampler/6_final.odb $(VENV)/.done
+	$(TIMED) $(PY) -m skordel.pinaccess build/sampler/access_points.txt --odb build/sampler/6_final.odb --out reports/pin_access.txt
+
 # committed views from the build
 views: lef
 	cp build/lef/*.lef lef/
 
 # Every configuration is run whole, cells first; the first failure stops the test.
-test: pytest signoff
+test: pytest pins signoff
 
-pytest: $(VENV)/.done
+# pin access must have no miss that signoff/pending does not list
+pins: all
+	$(TIMED) $(PY) -m skordel.pinaccess build/sampler/access_points.txt --odb build/sampler/6_final.odb \
+	  --out build/sampler/pin_access.txt --pending signoff/pending
+
+# the tests read the extracted netlists
+pytest: all
 	$(TIMED) $(PY) -m pytest -q tests
+
+# upset study, written to doc/seu_study.rst; not part of CI
+study: all
+	$(TIMED) $(PY) -m skordel.seu.study
 
 signoff: all
 	@for config in $(CONFIGS); do \

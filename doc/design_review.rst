@@ -23,16 +23,17 @@ First review
      - high
      - every cell with signal pins is placed by our own generator (skordel/layout) with horizontal pin
        bars; flexcell is not used for placement
-     - tests/test_pinrule.py on every committed LEF; pin access on the sampler is pending
-       (unbuilt:block:sampler)
+     - tests/test_pinrule.py on every committed LEF; the router's access points on the routed sampler
+       (reports/pin_access.txt, checked by ``make pins`` in CI)
    * - R2
      - a strike on x1 drives it below ground, its pass device turns on with LOAD low and drags a shared,
        weakly driven D, which turns on x3's pass device (flip from 554 fC at ss, 200 ps)
      - high
      - each pass device of skordel_dicelatch_1 has its own driver (w1 to w4); no net but the supplies
        joins x1 and x3, or x2 and x4, through a channel
-     - LVS against cells/skordel_dicelatch_1/skordel_dicelatch_1.spice; the upset bench that drives D
-       through the cell's input is pending (skordel:spec:dicelatch_single_node)
+     - LVS against cells/skordel_dicelatch_1/skordel_dicelatch_1.spice; the upset bench seu_dicelatch
+       drives D to the other value through a weak inverter and strikes at 50 and 200 ps, spec row
+       dicelatch_single_node at tt and ss
    * - R3
      - setup at the raw pass and fail edge gives a clock-to-output delay that grows without bound and
        moves with the time step
@@ -51,8 +52,8 @@ First review
      - medium
      - Q comes from a C-element on x2 and x4 with a keeper and two inverting stages; the stored value is
        judged on the storage nodes
-     - logic check of skordel_dicelatch_1 at tt and ss; the glitch row is pending
-       (skordel:spec:dicelatch_single_node_output)
+     - logic check of skordel_dicelatch_1 at tt and ss; spec row dicelatch_single_node_output at tt and
+       ss; tests/test_seu.py::test_judge_outcomes
    * - R6
      - with ERR tied to VSS, every check of the TMR latch passes because ERR's function is "0"
      - medium-high
@@ -62,13 +63,15 @@ First review
      - storage nodes named B0_X1 or X1 are not found in the flattened netlist
      - medium
      - the storage nodes are labelled on Metal1 with the schematic's flat names (x1 to x4)
-     - LVS matches the labels to the schematic nets; the bench test with a garbled name is pending
-       (unbuilt:bench:seu)
+     - LVS matches the labels to the schematic nets; tests/test_seu.py::test_missing_node and
+       tests/test_pairs.py fail on a name that is not there
    * - R8
      - a DC operating point leaves x1 to x4 at mid-rail, drawing 18 uA
      - medium
-     - every state is reached by a write in a transient
-     - pending with the upset bench (unbuilt:bench:seu)
+     - every state is reached by a write in a transient, and the bench refuses to strike unless every
+       storage node lies within 10 % of its rail
+     - tests/test_seu.py::test_unwritten_start_refused (the extracted latch at ss with no strobe),
+       test_metastable_start_refused and test_judge_margin
    * - R9
      - the edge-to-edge well tie and shared well make two separate NWells impossible in the
        isolated-well latch
@@ -78,8 +81,9 @@ First review
    * - R10
      - the upset bench at three fall times and two corners took 19 of 20 sign-off minutes
      - medium
-     - three charges without bisection for single nodes; pair bisection at 50 ps only
-     - pending with the upset bench (unbuilt:bench:seu)
+     - three charges without bisection for single nodes; pair bisection at 50 ps only; one ngspice thread
+       a run, a 10 ps largest time step
+     - signoff spec and faults steps of CI, whose wall and CPU times .ci/run prints
    * - R11
      - ring oscillators without their own configurations fail the test chip's levels check; one pad per
        stage error grows the die
@@ -90,7 +94,8 @@ First review
      - tracing storage nodes through Activ joins each drain to its source, so every spacing is 0
      - low
      - the pair check traces Activ less GatPoly
-     - pending (unbuilt:bench:pairs)
+     - tests/test_pairs.py (a drain joined to a VSS source through its channel); spec row
+       dicelatch_pair_spacing
 
 Second review
 -------------
@@ -122,7 +127,8 @@ Second review
      - high
      - trace GatPoly and its contacts, and fail unless each storage node has every NMOS and PMOS drain
        of the schematic
-     - not built yet; the rule is in unbuilt:bench:pairs
+     - skordel/pairs.py; tests/test_pairs.py (a drain reached only through a poly jumper, and a node
+       missing a drain terminal)
    * - S4
      - the chain merges every stage's error bit into one, so copy upsets can be neither counted nor
        located

@@ -1,0 +1,12 @@
+// Sampler block: every row cell of the library, placed and routed; the flow adds tap and fill
+module sampler (D, LOAD, Q);
+  input D, LOAD;
+  output Q;
+  wire chain1, chain2, chain3;
+
+  // DICE latches, each Q to the next D
+  skordel_dicelatch_1 latch0 (.D(D), .LOAD(LOAD), .Q(chain1));
+  skordel_dicelatch_1 latch1 (.D(chain1), .LOAD(LOAD), .Q(chain2));
+  skordel_dicelatch_1 latch2 (.D(chain2), .LOAD(LOAD), .Q(chain3));
+  skordel_dicelatch_1 latch3 (.D(chain3), .LOAD(LOAD), .Q(Q));
+endmodule

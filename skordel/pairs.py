@@ -1,0 +1,399 @@
+"""Drain spacing of the sensitive node pairs of a storage cell, from its GDS."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .storage import storage
+from .template import layer
+
+METALS = ("Metal1", "Metal2")
+CONDUCTORS = ("diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+CUTS = {"Cont": ("diffusion", "GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2")}
+DEVICES = {"sg13_lv_nmos": "NMOS", "sg13_lv_pmos": "PMOS"}
+KINDS = ("NMOS", "PMOS")
+
+
+class PairError(Exception):
+    pass
+
+
+@dataclass
+class Drain:
+    node: str
+    kind: str
+    polygon: kdb.Polygon
+    gates: int
+    wells: frozenset
+
+
+@dataclass
+class Pair:
+    first: str
+    second: str
+    spacing: dict       # kind: least distance in um, None where a node has no drain of that kind
+    shared_well: bool
+
+
+@dataclass
+class Result:
+    cell: str
+    pairs: list
+
+    @property
+    def min_spacing(self):
+        return min(value for pair in self.pairs for value in pair.spacing.values() if value is not None)
+
+    @property
+    def pmos_pairs_sharing_well(self):
+        return sum(pair.shared_well for pair in self.pairs)
+
+
+# layout
+def read_cell(gds, name):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise PairError(f"{gds}: no such GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as problem:
+        raise PairError(f"{gds}: not a readable GDS file ({problem})") from None
+    if not layout.has_cell(name):
+        raise PairError(f"{gds}: no cell {name}")
+    return layout, layout.cell(name)
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*layer(name))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell, metal):
+    index = layout.find_layer(*layer(metal + ".text"))
+    if index is None:
+        return []
+    return [(text.string, kdb.Point(text.x, text.y)) for text in kdb.Texts(cell.begin_shapes_rec(index)).each()]
+
+
+class Nets:
+    """Conductor polygons, joined into nets where a cut overlaps them."""
+
+    def __init__(self, shapes):
+        self.polygons = {name: list(shapes[name].each()) for name in CONDUCTORS}
+        self.boxes = {name: [polygon.bbox() for polygon in self.polygons[name]] for name in CONDUCTORS}
+        self.parent = {}
+        for cut, joined in CUTS.items():
+            for index, polygon in enumerate(self.polygons[cut]):
+                for name in joined:
+                    for other in self.overlapping(polygon, name):
+                        self.join((cut, index), (name, other))
+
+    def find(self, item):
+        root = item
+        while self.parent.get(root, root) != root:
+            root = self.parent[root]
+        while item != root:
+            self.parent[item], item = root, self.parent[item]
+        return root
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[first] = second
+
+    def overlapping(self, polygon, name):
+        box = polygon.bbox()
+        shape = kdb.Region(polygon)
+        return [index for index, other in enumerate(self.polygons[name])
+                if box.overlaps(self.boxes[name][index]) and not (shape & kdb.Region(other)).is_empty()]
+
+    def net(self, name, index):
+        return self.find((name, index))
+
+    def at(self, name, point):
+        for index, polygon in enumerate(self.polygons[name]):
+            if self.boxes[name][index].contains(point) and polygon.inside(point):
+                return self.net(name, index)
+        return None
+
+
+# schematic
+def logical_lines(text):
+    """(line number, text) with continuation lines joined and comments dropped."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise PairError(f"line {number}: continuation without a line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:])
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def multiplier(value, where):
+    try:
+        number = float(value)
+    except ValueError:
+        raise PairError(f"{where}: cannot read {value!r} as a count") from None
+    if number < 1 or number != int(number):
+        raise PairError(f"{where}: {value!r} is not a whole count")
+    return int(number)
+
+
+def terminals(schematic, cell):
+    """{net: {kind: count}} of the sources and drains of the cell's lv MOS devices."""
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise PairError(f"{schematic}: no such schematic")
+    try:
+        text = schematic.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise PairError(f"{schematic}: cannot read ({problem})") from None
+
+    counts = {}
+    inside = found = closed = False
+    for number, line in logical_lines(text):
+        where = f"{schematic}, line {number}"
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise PairError(f"{where}: .subckt inside .subckt {cell}")
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            closed = closed or inside
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword[0] in "cr":
+            continue
+        if not keyword.startswith("x"):
+            raise PairError(f"{where}: cannot read {words[0]} in subcircuit {cell}")
+
+        nodes = [word for word in words[1:] if "=" not in word]
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if not nodes:
+            raise PairError(f"{where}: {words[0]} has no model")
+        kind = DEVICES.get(nodes.pop().lower())
+        if kind is None:
+            continue
+        if len(nodes) != 4:
+            raise PairError(f"{where}: {words[0]} has {len(nodes)} terminals, not d g s b")
+        fingers = multiplier(settings.get("ng", "1"), where) * multiplier(settings.get("m", "1"), where)
+        drain, _, source, _ = nodes
+        for net in (drain, source):
+            per_kind = counts.setdefault(net.lower(), dict.fromkeys(KINDS, 0))
+            per_kind[kind] += fingers
+
+    if not found:
+        raise PairError(f"{schematic}: no subcircuit {cell}")
+    if inside or not closed:
+        raise PairError(f"{schematic}: subcircuit {cell} has no .ends")
+    return counts
+
+
+# geometry
+def point_distance(point, start, end):
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    length = dx * dx + dy * dy
+    along = 0.0 if length == 0 else ((point[0] - start[0]) * dx + (point[1] - start[1]) * dy) / length
+    along = min(1.0, max(0.0, along))
+    return math.hypot(point[0] - start[0] - along * dx, point[1] - start[1] - along * dy)
+
+
+def edge_distance(first, second):
+    if first.intersects(second):
+        return 0.0
+    a = ((first.p1.x, first.p1.y), (first.p2.x, first.p2.y))
+    b = ((second.p1.x, second.p1.y), (second.p2.x, second.p2.y))
+    return min(point_distance(a[0], *b), point_distance(a[1], *b), point_distance(b[0], *a), point_distance(b[1], *a))
+
+
+def distance(first, second):
+    """Least Euclidean distance between two polygons, edge to edge, in database units."""
+    if not (kdb.Region(first) & kdb.Region(second)).is_empty():
+        return 0.0
+    return min(edge_distance(a, b) for a in first.each_edge() for b in second.each_edge())
+
+
+def gates_touched(polygon, gates):
+    """Gates that share an edge with the polygon; a corner alone is no terminal."""
+    box = polygon.bbox()
+    edges = kdb.Region(polygon).edges()
+    return sum(1 for gate, gate_box in gates
+               if box.touches(gate_box) and not (edges & kdb.Region(gate).edges()).is_empty())
+
+
+def place(polygon, dbu):
+    box = polygon.bbox()
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
+
+
+# check
+def storage_nets(nets, layout, cell, nodes):
+    """{node: net} of the storage labels, and the problems that leave a node without one."""
+    named = {}
+    for metal in METALS:
+        for text, point in labels(layout, cell, metal):
+            named.setdefault(text, []).append((metal, point, nets.at(metal, point)))
+
+    found, problems = {}, []
+    for node in nodes:
+        places = named.get(node, [])
+        if not places:
+            problems.append(f"{node}: no label on Metal1 or Metal2")
+            continue
+        stray = [(metal, point) for metal, point, net in places if net is None]
+        for metal, point in stray:
+            problems.append(f"{node}: label at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) "
+                            f"lies on no {metal}")
+        carried = {net for _, _, net in places if net is not None}
+        if len(carried) > 1:
+            problems.append(f"{node}: {len(carried)} separate nets carry the label")
+        if stray or len(carried) != 1:
+            continue
+        net = carried.pop()
+        others = sorted(text for text, spots in named.items()
+                        if text != node and any(other == net for _, _, other in spots))
+        if others:
+            problems.append(f"{node}: its net also carries {', '.join(others)}")
+            continue
+        found[node] = net
+    return found, problems
+
+
+def drains(nets, shapes, owner, dbu):
+    """Drain diffusions of the storage nets, split into N+ and P+; ties touch no gate and drop out."""
+    gates = [(gate, gate.bbox()) for gate in (shapes["Activ"] & shapes["GatPoly"]).merged().each()]
+    wells = list(shapes["NWell"].each())
+    found, problems = [], []
+    for index, piece in enumerate(nets.polygons["diffusion"]):
+        node = owner.get(nets.net("diffusion", index))
+        if node is None:
+            continue
+        whole = kdb.Region(piece)
+        for kind, parts in (("PMOS", whole & shapes["pSD"]), ("NMOS", whole - shapes["pSD"])):
+            for part in parts.each():
+                touched = gates_touched(part, gates)
+                if not touched:
+                    continue
+                inside = frozenset(number for number, well in enumerate(wells)
+                                   if not (kdb.Region(part) & kdb.Region(well)).is_empty())
+                if kind == "PMOS" and not inside:
+                    problems.append(f"{node}: P+ drain at {place(part, dbu)} lies outside NWell")
+                elif kind == "NMOS" and inside:
+                    problems.append(f"{node}: N+ drain at {place(part, dbu)} lies inside NWell")
+                else:
+                    found.append(Drain(node, kind, part, touched, inside))
+    return found, problems
+
+
+def check(cell, gds, schematic, netlist=None):
+    """Result of the pair check; PairError when the cell fails it or cannot be judged."""
+    try:
+        described = storage(cell)
+    except KeyError:
+        raise PairError(f"{cell} has no storage description in skordel.storage") from None
+    if not described.pairs:
+        raise PairError(f"{cell} has no sensitive pairs in its storage description")
+    layout, top = read_cell(gds, cell)
+    expected = {"schematic": terminals(schematic, cell)}
+    if netlist is not None:
+        expected["extracted netlist"] = terminals(netlist, cell)
+    dbu = layout.dbu
+
+    # conductors
+    shapes = {name: region(layout, top, name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")}
+    shapes["diffusion"] = (shapes["Activ"] - shapes["GatPoly"]).merged()
+    nets = Nets(shapes)
+
+    # storage nodes and their drains
+    found, problems = storage_nets(nets, layout, top, described.nodes)
+    owner = {net: node for node, net in found.items()}
+    drawn, drain_problems = drains(nets, shapes, owner, dbu)
+    problems += drain_problems
+
+    # terminal counts
+    for node in described.nodes:
+        if node not in found:
+            continue
+        for kind in KINDS:
+            count = sum(drain.gates for drain in drawn if drain.node == node and drain.kind == kind)
+            for source, counts in expected.items():
+                wanted = counts.get(node.lower(), {}).get(kind, 0)
+                if count != wanted:
+                    problems.append(f"{node}: {count} {kind} source/drain terminals in the layout, "
+                                    f"{wanted} in the {source}")
+
+    # pair spacing
+    pairs = []
+    for first, second in described.pairs:
+        if first not in found or second not in found:
+            continue
+        spacing, shared = {}, False
+        for kind in KINDS:
+            ours = [drain for drain in drawn if drain.node == first and drain.kind == kind]
+            theirs = [drain for drain in drawn if drain.node == second and drain.kind == kind]
+            least = min((distance(a.polygon, b.polygon) for a in ours for b in theirs), default=None)
+            spacing[kind] = None if least is None else round(least * dbu, 3)
+            if kind == "PMOS":
+                shared = any(a.wells & b.wells for a in ours for b in theirs)
+        if all(value is None for value in spacing.values()):
+            problems.append(f"{first} and {second}: no drains of one kind on both nodes to measure")
+        pairs.append(Pair(first, second, spacing, shared))
+
+    if problems:
+        raise PairError("\n".join(problems))
+    return Result(cell, pairs)
+
+
+def report(result):
+    lines = []
+    for pair in result.pairs:
+        spacing = ", ".join(f"{kind} {'none' if value is None else f'{value:.3f} um'}"
+                            for kind, value in pair.spacing.items())
+        well = ", PMOS drains in one NWell" if pair.shared_well else ""
+        lines.append(f"# {pair.first} {pair.second}: {spacing}{well}")
+    lines.append(f"min_spacing_um = {result.min_spacing:.3f}")
+    lines.append(f"pmos_pairs_sharing_well = {result.pmos_pairs_sharing_well}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Drain spacing of the sensitive node pairs of a storage cell.")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--gds")
+    parser.add_argument("--schematic")
+    parser.add_argument("--netlist", help="extracted netlist, as sign-off hands it to a bench in $SIGNOFF_NETLIST")
+    args = parser.parse_args(argv)
+    gds = args.gds or f"build/gds/{args.cell}.gds"
+    schematic = args.schematic or f"cells/{args.cell}/{args.cell}.spice"
+
+    try:
+        result = check(args.cell, gds, schematic, args.netlist)
+    except PairError as problem:
+        for line in str(problem).splitlines():
+            print(f"pairs: {args.cell}: {line}", file=sys.stderr)
+        return 1
+    print(report(result), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

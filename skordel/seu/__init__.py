@@ -1,0 +1,272 @@
+"""Upset bench: double-exponential strikes on the storage nodes of an extracted cell."""
+
+import os
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from itertools import count
+from pathlib import Path
+
+RISE = 5e-12
+FALLS = (50e-12, 200e-12)
+CHARGES = (100e-15, 300e-15, 1000e-15)
+PAIR_FALL = 50e-12
+PAIR_RANGE = (0.0, 100e-15)
+RESOLUTION = 0.5e-15
+MARGIN = 0.1            # share of the supply that a settled node may lie from its rail
+LOAD_CAP = 3e-15        # on Q
+STEP = 10               # ps, the largest time step
+
+# ns
+LOAD_START, LOAD_END = 0.2, 1.2
+DATA_SWITCH = 1.5
+STRIKE = 3.0
+SETTLE = 2.0
+EDGE = 0.02
+
+# weakest driver the datasheet allows on D
+DRIVER = """.subckt seu_driver A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=0.55u l=0.13u
+.ends
+"""
+
+
+class BenchError(Exception):
+    """The bench could not decide: a simulation failed or a state was never reached."""
+
+
+@dataclass(frozen=True)
+class Strike:
+    node: str
+    charge: float       # C
+    fall: float         # s
+
+
+@dataclass
+class Outcome:
+    flipped: bool
+    glitch: bool
+    undecided: bool
+    values: dict
+
+
+def amplitude(charge, fall, rise=RISE):
+    """Peak scale of I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), whose integral is Q."""
+    if fall <= rise:
+        raise ValueError("the fall time must exceed the rise time")
+    return charge / (fall - rise)
+
+
+def source(name, node, high, charge, fall, start):
+    """A current source that discharges a node at 1 to VSS or charges a node at 0 from VDD."""
+    plus, minus = (node, "VSS") if high else ("VDD", node)
+    value = amplitude(charge, fall)
+    return f"I{name} {plus} {minus} EXP(0 {value:.6e} {start}n {RISE:.3e} {start}n {fall:.3e})"
+
+
+def subckt_nets(netlist, cell):
+    """Net names used inside a cell's .subckt of a SPICE file."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as problem:
+        raise BenchError(f"cannot read {netlist}: {problem.strerror}") from None
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    lines = body.group(1).replace("\n+", " ").splitlines()
+    nets = set(lines[0].split())
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            nets.update(word for word in words[1:] if "=" not in word)
+        elif kind in "MRCDL":
+            nets.update(words[1:3] if kind in "RCDL" else words[1:5])
+    return nets
+
+
+def kit_init(header):
+    """ngspice start-up lines that load the kit's compiled models, found beside the header's libraries."""
+    try:
+        text = Path(header).read_text()
+    except OSError as problem:
+        raise BenchError(f"cannot read {header}: {problem.strerror}") from None
+    match = re.search(r"^\.lib\s+(\S+/models)/cornerMOSlv\.lib", text, re.M)
+    if not match:
+        raise BenchError(f"{header} names no cornerMOSlv.lib")
+    folder = Path(match.group(1)).parent / "osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    for model in models:
+        if not (folder / model).is_file():
+            raise BenchError(f"{folder / model} is missing")
+    # ngspice spreads the compiled models over every core unless told otherwise
+    return "set num_threads=1\n" + "".join(f"osdi '{folder / model}'\n" for model in models)
+
+
+class Bench:
+    def __init__(self, storage, header, netlist, vdd, folder, workers=None):
+        self.storage = storage
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.vdd = float(vdd)
+        self.folder = Path(folder)
+        self.init = kit_init(self.header)
+        nets = subckt_nets(self.netlist, storage.cell)
+        missing = [node for node in [*storage.nodes, *storage.ports] if node not in nets]
+        if missing:
+            raise BenchError(f"{storage.cell} in {self.netlist} has no net {', '.join(missing)}")
+        self.slots = threading.Semaphore(workers or os.cpu_count() or 1)
+        self.numbers = count()
+        self.lock = threading.Lock()
+
+    def deck(self, stored, strikes):
+        s = self.storage
+        vdd = self.vdd
+        # the driver inverts, so its input carries the complement of D
+        before, after = (0, vdd) if stored else (vdd, 0)
+        lines = [
+            f"* upset run on {s.cell}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            DRIVER,
+            f"Vdd VDD 0 {vdd}",
+            "Vss VSS 0 0",
+            f"Vin din 0 PWL(0 {before} {DATA_SWITCH}n {before} {DATA_SWITCH + EDGE}n {after})",
+            f"Xdrive din {s.data} VDD VSS seu_driver",
+            f"Vstrobe {s.strobe} 0 PWL(0 0 {LOAD_START}n 0 {LOAD_START + EDGE}n {vdd} "
+            f"{LOAD_END}n {vdd} {LOAD_END + EDGE}n 0)",
+            f"Xdut {' '.join(s.ports)} {s.cell}",
+            f"Cload {s.output} 0 {LOAD_CAP}",
+        ]
+        for index, strike in enumerate(strikes):
+            high = s.level(strike.node, stored) == 1
+            lines.append(source(f"strike{index}", f"xdut.{strike.node}", high, strike.charge, strike.fall, STRIKE))
+        end = STRIKE + SETTLE
+        before_strike = STRIKE - 0.1
+        lines += [f".tran {STEP}p {end + 0.05:.3f}n", ".control", "run"]
+        for node in s.nodes:
+            lines.append(f"meas tran pre_{node} find v(xdut.{node}) at={before_strike}n")
+            lines.append(f"meas tran post_{node} find v(xdut.{node}) at={end}n")
+        lines += [f"meas tran pre_q find v({s.output}) at={before_strike}n",
+                  f"meas tran q_min min v({s.output}) from={STRIKE}n to={end}n",
+                  f"meas tran q_max max v({s.output}) from={STRIKE}n to={end}n",
+                  ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def simulate(self, stored, strikes):
+        with self.lock:
+            number = next(self.numbers)
+        folder = self.folder / f"run{number:04d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.init)
+        (folder / "run.sp").write_text(self.deck(stored, strikes))
+        with self.slots:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+        (folder / "run.out").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M | re.I):
+            raise BenchError(f"ngspice failed in {folder}; see run.out")
+        values = parse(done.stdout)
+        wanted = [f"{when}_{node}" for node in self.storage.nodes for when in ("pre", "post")]
+        wanted += ["pre_q", "q_min", "q_max"]
+        missing = [name for name in wanted if name not in values]
+        if missing:
+            raise BenchError(f"ngspice in {folder} gave no {', '.join(missing)}")
+        return values
+
+    def strike(self, stored, strikes):
+        values = self.simulate(stored, strikes)
+        return judge(self.storage, stored, values, self.vdd)
+
+    # runs
+    def single_nodes(self, executor):
+        jobs = []
+        for stored in (1, 0):
+            for node in self.storage.nodes:
+                for charge in CHARGES:
+                    for fall in FALLS:
+                        strike = Strike(node, charge, fall)
+                        jobs.append((stored, strike, executor.submit(self.strike, stored, [strike])))
+        return [(stored, strike, job.result()) for stored, strike, job in jobs]
+
+    def pair_qcrit(self, stored, pair, low=PAIR_RANGE[0], high=PAIR_RANGE[1], fall=PAIR_FALL):
+        """Least equal charge on both nodes of a pair that flips the cell: (flipping bound, holding bound)."""
+        def flips(charge):
+            return self.strike(stored, [Strike(node, charge, fall) for node in pair]).flipped
+
+        if flips(low):
+            raise BenchError(f"{pair} flips at {low * 1e15:g} fC with stored {stored}")
+        if not flips(high):
+            return None, high
+        while high - low > RESOLUTION + 1e-21:
+            middle = (low + high) / 2
+            if flips(middle):
+                high = middle
+            else:
+                low = middle
+        return high, low
+
+
+def parse(text):
+    values = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        values[name.lower()] = float(value)
+    return values
+
+
+def judge(storage, stored, values, vdd):
+    """Outcome of one run; raises when the cell did not hold its written state before the strike."""
+    band = MARGIN * vdd
+
+    def near(value, level):
+        return abs(value - level * vdd) <= band
+
+    for node in storage.nodes:
+        if not near(values[f"pre_{node}"], storage.level(node, stored)):
+            raise BenchError(f"{node} is at {values[f'pre_{node}']:.3f} V before the strike, "
+                             f"not within {MARGIN:.0%} of its rail; the write did not take")
+    if not near(values["pre_q"], stored):
+        raise BenchError(f"Q is at {values['pre_q']:.3f} V before the strike, not at the stored {stored}")
+
+    held = all(near(values[f"post_{node}"], storage.level(node, stored)) for node in storage.nodes)
+    turned = all(near(values[f"post_{node}"], storage.level(node, 1 - stored)) for node in storage.nodes)
+    glitch = values["q_min"] < vdd / 2 if stored else values["q_max"] > vdd / 2
+    # a state that is neither is counted as a flip, so that it never passes
+    return Outcome(flipped=not held, glitch=glitch, undecided=not (held or turned), values=values)
+
+
+def report(bench, workers=None):
+    """Figures of a DICE cell: single_node_flips, single_node_q_glitches and pair_qcrit_fc."""
+    lines = []
+    with ThreadPoolExecutor(max_workers=64) as executor:
+        singles = bench.single_nodes(executor)
+        pairs = {(stored, pair): executor.submit(bench.pair_qcrit, stored, pair)
+                 for stored in (1, 0) for pair in bench.storage.pairs}
+        pairs = {key: job.result() for key, job in pairs.items()}
+
+    flips = sum(outcome.flipped for _, _, outcome in singles)
+    glitches = sum(outcome.glitch for _, _, outcome in singles)
+    for stored, strike, outcome in singles:
+        if outcome.flipped or outcome.glitch:
+            what = "undecided" if outcome.undecided else ("flip" if outcome.flipped else "Q glitch")
+            lines.append(f"# {what}: stored {stored}, {strike.node}, {strike.charge * 1e15:g} fC, "
+                         f"{strike.fall * 1e12:g} ps")
+    least = None
+    for (stored, pair), (flipping, holding) in pairs.items():
+        name = "+".join(pair)
+        if flipping is None:
+            lines.append(f"# pair {name}, stored {stored}: holds at {holding * 1e15:g} fC")
+            value = holding
+        else:
+            lines.append(f"# pair {name}, stored {stored}: holds at {holding * 1e15:.2f} fC, "
+                         f"flips at {flipping * 1e15:.2f} fC")
+            value = holding
+        least = value if least is None else min(least, value)
+    lines += [f"single_node_flips = {flips}", f"single_node_q_glitches = {glitches}",
+              f"pair_qcrit_fc = {least * 1e15:.2f}"]
+    return lines

@@ -1,0 +1,343 @@
+"""Tests of the pair spacing check."""
+
+import math
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from skordel import pairs
+from skordel import storage
+from skordel import template as tpl
+from skordel.template import layer
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "pairs"
+CELL = "pairs_probe"
+DICE = "skordel_dicelatch_1"
+
+# transistor, um: source | gate | drain, each side contacted
+SIDE = 0.34
+GATE = 0.13
+HIGH = 0.5
+OVERHANG = 0.18
+CUT = 0.16
+PAD = 0.05
+IMPLANT = 0.1
+WELL = 0.3
+PMOS_Y = 2.0
+ROW = 3.0
+
+
+@pytest.fixture(autouse=True)
+def probe_storage(monkeypatch):
+    monkeypatch.setitem(storage.CELLS, CELL, storage.Storage(
+        cell=CELL,
+        nodes={"x1": 1, "x2": 0, "x3": 1, "x4": 0},
+        pairs=(("x1", "x3"), ("x2", "x4")),
+    ))
+
+
+class Sketch:
+    """A synthetic storage cell, drawn in um."""
+
+    def __init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(CELL)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer(name))).insert(kdb.DBox(x1, y1, x2, y2))
+
+    def label(self, text, x, y, metal="Metal1"):
+        self.cell.shapes(self.layout.layer(*layer(metal + ".text"))).insert(
+            kdb.DText(text, kdb.DTrans(kdb.DVector(x, y))))
+
+    def contact(self, x, y, net=None):
+        half = CUT / 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half - PAD, y - half - PAD, x + half + PAD, y + half + PAD)
+        if net:
+            self.label(net, x, y)
+
+    def transistor(self, drain, x, y, drain_left=False, pmos=False, label=True):
+        """Activ crossed by one gate; the drain box (x1, y1, x2, y2)."""
+        right = x + 2 * SIDE + GATE
+        self.box("Activ", x, y, right, y + HIGH)
+        self.box("GatPoly", x + SIDE, y - OVERHANG, x + SIDE + GATE, y + HIGH + OVERHANG)
+        if pmos:
+            self.box("pSD", x - IMPLANT, y - IMPLANT, right + IMPLANT, y + HIGH + IMPLANT)
+        near = (x, y, x + SIDE, y + HIGH)
+        far = (right - SIDE, y, right, y + HIGH)
+        drain_box, source_box = (near, far) if drain_left else (far, near)
+        self.contact(*centre(drain_box), drain if label else None)
+        self.contact(*centre(source_box), "VDD" if pmos else "VSS")
+        return drain_box
+
+    def facing(self, first, second, gap, y=0.0, x=0.0):
+        """Two transistors whose drains face each other across gap."""
+        ours = self.transistor(first, x, y)
+        theirs = self.transistor(second, ours[2] + gap, y, drain_left=True)
+        return ours, theirs
+
+    def inverter(self, node, x, drain_left=False):
+        """NMOS and PMOS of one node, drains joined on Metal1; the PMOS Activ box."""
+        low = self.transistor(node, x, 0.0, drain_left)
+        high = self.transistor(node, x, PMOS_Y, drain_left, pmos=True, label=False)
+        column = centre(low)[0]
+        half = CUT / 2 + PAD
+        self.box("Metal1", column - half, centre(low)[1], column + half, centre(high)[1])
+        return x, PMOS_Y, x + 2 * SIDE + GATE, PMOS_Y + HIGH
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def centre(box):
+    x1, y1, x2, y2 = box
+    return round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3)
+
+
+def box_distance(first, second):
+    """Edge-to-edge distance of two rectangles, computed from the drawn coordinates."""
+    dx = max(0.0, second[0] - first[2], first[0] - second[2])
+    dy = max(0.0, second[1] - first[3], first[1] - second[3])
+    return math.hypot(dx, dy)
+
+
+def probe(path, spacings=(2.5, 3.0), reverse=False, skip_label=None):
+    sketch = Sketch()
+    rows = [(("x1", "x3"), spacings[0], 0.0), (("x2", "x4"), spacings[1], ROW)]
+    for (first, second), gap, y in reversed(rows) if reverse else rows:
+        ours = sketch.transistor(first, 0.0, y, label=first != skip_label)
+        sketch.transistor(second, ours[2] + gap, y, drain_left=True, label=second != skip_label)
+    return sketch.write(path)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+@pytest.fixture
+def judge(capsys):
+    def run(gds, schematic="probe.spice", cell=CELL):
+        schematic = schematic if isinstance(schematic, Path) else CASES / schematic
+        status = pairs.main(["--cell", cell, "--gds", str(gds), "--schematic", str(schematic)])
+        out, err = capsys.readouterr()
+        return status, out, err
+    return run
+
+
+# spacing
+@pytest.mark.parametrize("gap, passes", [(1.99, False), (2.01, True)])
+def test_limit_sides(tmp_path, judge, gap, passes):
+    status, out, _ = judge(probe(tmp_path / "probe.gds", spacings=(gap, 3.0)))
+    assert status == 0
+    found = figures(out)
+    assert set(found) == {"min_spacing_um", "pmos_pairs_sharing_well"}
+    assert found["min_spacing_um"] == gap
+    assert (found["min_spacing_um"] >= tpl.pair_spacing) == passes
+    assert all(line.startswith("#") for line in out.splitlines() if " = " not in line)
+
+
+@pytest.mark.parametrize("spacings", [(2.5, 2.2), (2.2, 2.5)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_pair(tmp_path, judge, spacings, reverse):
+    status, out, _ = judge(probe(tmp_path / "probe.gds", spacings, reverse))
+    assert status == 0
+    assert figures(out)["min_spacing_um"] == 2.2
+
+
+def test_channel_splits_diffusion(tmp_path, judge):
+    # x1 | gate | VSS | gate | x3 on one Activ (R12)
+    sketch = Sketch()
+    middle = 0.6
+    right = 2 * SIDE + 2 * GATE + middle
+    sketch.box("Activ", 0, 0, right, HIGH)
+    for x in (SIDE, right - SIDE - GATE):
+        sketch.box("GatPoly", x, -OVERHANG, x + GATE, HIGH + OVERHANG)
+    first = (0, 0, SIDE, HIGH)
+    second = (right - SIDE, 0, right, HIGH)
+    sketch.contact(*centre(first), "x1")
+    sketch.contact(right / 2, HIGH / 2, "VSS")
+    sketch.contact(*centre(second), "x3")
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+
+    status, out, _ = judge(sketch.write(tmp_path / "shared.gds"))
+    assert status == 0
+    spacing = figures(out)["min_spacing_um"]
+    assert spacing != 0
+    assert spacing == pytest.approx(box_distance(first, second), abs=1e-3)
+
+
+def test_poly_jumper_traced(tmp_path, judge):
+    # second drain of x1 joined only through GatPoly, 0.5 um from x3 (S3)
+    sketch = Sketch()
+    near = sketch.transistor("x1", 0.0, 0.0)
+    partner = sketch.transistor("x3", near[2] + 3.0, 0.0, drain_left=True)
+    second = sketch.transistor("x1", partner[0] - 0.5 - (2 * SIDE + GATE), 0.0, label=False)
+    height = 1.2
+    half = CUT / 2 + PAD
+    ends = [centre(near)[0], centre(second)[0]]
+    for x in ends:
+        sketch.box("Metal1", x - half, HIGH / 2, x + half, height)
+        sketch.contact(x, height)
+    sketch.box("GatPoly", ends[0] - half, height - half, ends[1] + half, height + half)
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+
+    status, out, err = judge(sketch.write(tmp_path / "jumper.gds"), "probe_jumper.spice")
+    assert status == 0, err
+    assert figures(out)["min_spacing_um"] == pytest.approx(box_distance(second, partner), abs=1e-3)
+    assert figures(out)["min_spacing_um"] == 0.5
+
+
+def test_hand_geometry(tmp_path, judge):
+    sketch = Sketch()
+    first = sketch.transistor("x1", 0.0, 0.0)
+    second = sketch.transistor("x3", first[2] + 1.2, HIGH + 1.6, drain_left=True)
+    sketch.facing("x2", "x4", 3.0, y=2 * ROW)
+    status, out, _ = judge(sketch.write(tmp_path / "diagonal.gds"))
+    assert status == 0
+    assert abs(figures(out)["min_spacing_um"] - box_distance(first, second)) <= 0.001
+
+
+# terminals against the schematic
+def test_missing_drain_fails(tmp_path, judge):
+    status, out, err = judge(probe(tmp_path / "probe.gds"), "probe_jumper.spice")
+    assert status == 1
+    assert "x1: 1 NMOS source/drain terminals in the layout, 2 in the schematic" in err
+    assert "min_spacing_um" not in out
+
+
+def test_extracted_netlist_read(tmp_path, capsys):
+    gds = probe(tmp_path / "probe.gds")
+    command = ["--cell", CELL, "--gds", str(gds), "--schematic", str(CASES / "probe.spice")]
+    assert pairs.main(command + ["--netlist", str(CASES / "probe_extracted.spice")]) == 0
+    assert figures(capsys.readouterr().out)["min_spacing_um"] == 2.5
+
+    assert pairs.main(command + ["--netlist", str(CASES / "probe_jumper.spice")]) == 1
+    out, err = capsys.readouterr()
+    assert "x1: 1 NMOS source/drain terminals in the layout, 2 in the extracted netlist" in err
+    assert out == ""
+
+
+def test_unparsed_schematic_fails(tmp_path, judge):
+    status, out, err = judge(probe(tmp_path / "probe.gds"), "unparsed.spice")
+    assert status == 1
+    assert "cannot read MN4" in err
+    assert out == ""
+
+
+# labels
+def test_missing_label_fails(tmp_path, judge):
+    status, out, err = judge(probe(tmp_path / "probe.gds", skip_label="x4"))
+    assert status == 1
+    assert "x4: no label" in err
+    assert out == ""
+
+
+def test_label_on_no_metal_fails(tmp_path, judge):
+    sketch = Sketch()
+    sketch.facing("x1", "x3", 3.0)
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+    sketch.label("x2", 5.0, 5.0)
+    status, out, err = judge(sketch.write(tmp_path / "stray.gds"))
+    assert status == 1
+    assert "x2: label at (5.000, 5.000) lies on no Metal1" in err
+    assert out == ""
+
+
+def test_label_on_two_nets_fails(tmp_path, judge):
+    sketch = Sketch()
+    sketch.facing("x1", "x3", 3.0)
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+    sketch.contact(8.0, 0.0, "x3")
+    status, out, err = judge(sketch.write(tmp_path / "twice.gds"))
+    assert status == 1
+    assert "x3: 2 separate nets carry the label" in err
+    assert out == ""
+
+
+# files that cannot be judged
+def test_missing_gds_fails(tmp_path, judge):
+    status, out, err = judge(tmp_path / "absent.gds")
+    assert status == 1
+    assert "no such GDS file" in err
+    assert out == ""
+
+
+def test_garbled_gds_fails(tmp_path, judge):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(random.Random(7).randbytes(4096))
+    status, out, err = judge(garbled)
+    assert status == 1
+    assert "not a readable GDS file" in err
+    assert out == ""
+
+
+def test_unknown_cell_fails(tmp_path, judge):
+    status, out, err = judge(probe(tmp_path / "probe.gds"), cell="skordel_unknown_1")
+    assert status == 1
+    assert "no storage description" in err
+    assert out == ""
+
+
+# wells
+@pytest.mark.parametrize("one_well, sharing", [(True, 1), (False, 0)])
+def test_pmos_sharing_well(tmp_path, judge, one_well, sharing):
+    sketch = Sketch()
+    gap = 2.5
+    first = sketch.inverter("x1", 0.0)
+    second = sketch.inverter("x3", first[2] + gap, drain_left=True)
+    wells = [(first, second)] if one_well else [(first, first), (second, second)]
+    other = sketch.inverter("x2", 8.0)
+    last = sketch.inverter("x4", other[2] + gap, drain_left=True)
+    wells += [(other, other), (last, last)]
+    for left, right in wells:
+        sketch.box("NWell", left[0] - WELL, left[1] - WELL, right[2] + WELL, right[3] + WELL)
+
+    status, out, err = judge(sketch.write(tmp_path / "wells.gds"), "probe_cmos.spice")
+    assert status == 0, err
+    found = figures(out)
+    assert found["pmos_pairs_sharing_well"] == sharing
+    assert found["min_spacing_um"] == gap
+
+
+# the real latch
+@pytest.fixture(scope="module")
+def dice_gds(tmp_path_factory):
+    from skordel.cells import skordel_dicelatch_1
+    path = tmp_path_factory.mktemp("dice") / f"{DICE}.gds"
+    skordel_dicelatch_1.build().write(path)
+    return path
+
+
+def test_dicelatch_passes(dice_gds, judge):
+    status, out, err = judge(dice_gds, ROOT / "cells" / DICE / f"{DICE}.spice", cell=DICE)
+    assert status == 0, err
+    assert figures(out)["min_spacing_um"] >= tpl.pair_spacing
+
+
+def test_command_line(dice_gds, tmp_path):
+    schematic = ROOT / "cells" / DICE / f"{DICE}.spice"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "skordel.pairs", "--cell", DICE, "--schematic", str(schematic)]
+    done = subprocess.run(command + ["--gds", str(dice_gds)], capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["min_spacing_um"] >= tpl.pair_spacing
+
+    missing = subprocess.run(command + ["--gds", str(tmp_path / "absent.gds")], capture_output=True, text=True,
+                             env=environment)
+    assert missing.returncode != 0
+    assert missing.stdout == ""

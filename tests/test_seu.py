@@ -1,0 +1,202 @@
+"""Upset bench: pulse, sense, judging, refusals, and one second opinion on the DICE latch."""
+
+import os
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+import skordel.seu as seu
+from skordel.storage import storage
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "seu"
+EXTRACTED = ROOT / "build" / "extracted" / "skordel_dicelatch_1.spice"
+DICE = storage("skordel_dicelatch_1")
+NODE = replace(DICE, cell="node_cell", nodes={"x1": 1}, pairs=())
+
+
+def header(folder, corner="tt", vdd=1.2, temp=25):
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    path = folder / "header.spice"
+    path.write_text(f"* {corner}\n.lib {models}/cornerMOSlv.lib mos_{corner}\n.temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def ngspice(folder, deck):
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return seu.parse(done.stdout)
+
+
+def values(stored, pre, post, q_pre, q_min, q_max, cell=DICE, vdd=1.2):
+    found = {"pre_q": q_pre, "q_min": q_min, "q_max": q_max}
+    for node in cell.nodes:
+        found[f"pre_{node}"] = vdd * (pre if cell.level(node, stored) else 1 - pre)
+        found[f"post_{node}"] = vdd * (post if cell.level(node, stored) else 1 - post)
+    return found
+
+
+# pulse
+def test_amplitude_integral():
+    for charge, fall in ((100e-15, 50e-12), (1e-12, 200e-12)):
+        assert seu.amplitude(charge, fall) * (fall - seu.RISE) == pytest.approx(charge, rel=1e-12)
+    with pytest.raises(ValueError):
+        seu.amplitude(1e-15, seu.RISE)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_pulse_charge_in_ngspice(tmp_path, high):
+    """Second simulation: ngspice integrates the source's current to the charge asked for."""
+    line = seu.source("hit", "n", high, 300e-15, 200e-12, 1.0)
+    deck = "\n".join(["* pulse charge", "Vdd VDD 0 1.2", "Vss VSS 0 0", "Rn n 0 1", line,
+                      ".tran 1p 3n", ".control", "run", "meas tran charge integ i(Vdd) from=0 to=3n",
+                      "meas tran lost integ i(Vss) from=0 to=3n", ".endc", ".end", ""])
+    found = ngspice(tmp_path, deck)
+    moved = found["charge"] if not high else -found["lost"]
+    assert abs(moved) == pytest.approx(300e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_strike_sense(tmp_path, high):
+    """A node at 1 is pulled down, a node at 0 is pulled up."""
+    level = 1.2 if high else 0.0
+    deck = "\n".join(["* strike sense", "Vdd VDD 0 1.2", "Vss VSS 0 0", f"Vhold h 0 {level}", "Rh n h 10k",
+                      "Cn n 0 5f", seu.source("hit", "n", high, 20e-15, 50e-12, 1.0), ".tran 1p 2n",
+                      ".control", "run", "meas tran low min v(n)", "meas tran high max v(n)", ".endc", ".end", ""])
+    found = ngspice(tmp_path, deck)
+    if high:
+        assert found["low"] < 1.2 - 0.3
+    else:
+        assert found["high"] > 0.3
+
+
+# judging
+@pytest.mark.parametrize("stored", [1, 0])
+def test_judge_margin(stored):
+    kept = values(stored, 1 - 0.099, 1, stored * 1.2, 0.6 + stored * 0.6, 0.6 + stored * 0.6)
+    assert not seu.judge(DICE, stored, kept, 1.2).flipped
+    with pytest.raises(seu.BenchError, match="write did not take"):
+        seu.judge(DICE, stored, values(stored, 1 - 0.101, 1, stored * 1.2, 0, 1.2), 1.2)
+
+
+def test_metastable_start_refused():
+    at_middle = values(1, 0.53 / 1.08, 1, 1.08, 1.08, 1.08, vdd=1.08)
+    with pytest.raises(seu.BenchError, match="write did not take"):
+        seu.judge(DICE, 1, at_middle, 1.08)
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+def test_judge_outcomes(stored):
+    high, low = (1.2, 0.0) if stored else (0.0, 1.2)
+    held = seu.judge(DICE, stored, values(stored, 1, 1, high, min(high, 0.7), max(high, 0.5)), 1.2)
+    assert not held.flipped and not held.glitch
+    turned = seu.judge(DICE, stored, values(stored, 1, 0, high, 0.0, 1.2), 1.2)
+    assert turned.flipped and turned.glitch and not turned.undecided
+    middle = seu.judge(DICE, stored, values(stored, 1, 0.5, high, high, high), 1.2)
+    assert middle.flipped and middle.undecided and not middle.glitch
+
+
+# inputs
+def test_missing_node(tmp_path):
+    broken = replace(NODE, nodes={"x9": 1})
+    with pytest.raises(seu.BenchError, match="x9"):
+        seu.Bench(broken, header(tmp_path), CASES / "node.spice", 1.2, tmp_path)
+
+
+def test_garbled_netlist(tmp_path):
+    with pytest.raises(seu.BenchError, match="no subcircuit"):
+        seu.Bench(NODE, header(tmp_path), CASES / "garbled.spice", 1.2, tmp_path)
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(seu.BenchError, match="cannot read"):
+        seu.Bench(NODE, header(tmp_path), tmp_path / "none.spice", 1.2, tmp_path)
+
+
+def test_header_without_models(tmp_path):
+    plain = tmp_path / "plain.spice"
+    plain.write_text("* no models\n.temp 25\n")
+    with pytest.raises(seu.BenchError, match="cornerMOSlv"):
+        seu.Bench(NODE, plain, CASES / "node.spice", 1.2, tmp_path)
+
+
+def test_failed_simulation(tmp_path, monkeypatch):
+    bench = seu.Bench(NODE, header(tmp_path), CASES / "node.spice", 1.2, tmp_path)
+    monkeypatch.setattr(bench, "deck", lambda stored, strikes: "* broken\nXbad a b nocell\n.tran 1p 1n\n.end\n")
+    with pytest.raises(seu.BenchError, match="ngspice failed"):
+        bench.simulate(1, [])
+
+
+# figures
+class FakeBench:
+    def __init__(self, results):
+        self.storage = DICE
+        self.results = results
+
+    def single_nodes(self, executor):
+        flip = seu.Outcome(True, False, False, {})
+        hold = seu.Outcome(False, True, False, {})
+        return [(1, seu.Strike("x1", 1e-13, 5e-11), flip), (0, seu.Strike("x2", 1e-13, 5e-11), hold)]
+
+    def pair_qcrit(self, stored, pair):
+        return self.results[(stored, pair)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_report_least(order):
+    small, large = (18.3e-15, 18.0e-15), (25.4e-15, 25.0e-15)
+    first, second = (small, large) if order else (large, small)
+    results = {(1, ("x1", "x3")): first, (1, ("x2", "x4")): second,
+               (0, ("x1", "x3")): large, (0, ("x2", "x4")): (None, 100e-15)}
+    lines = seu.report(FakeBench(results))
+    figures = seu.parse("\n".join(lines))
+    assert figures == {"single_node_flips": 1, "single_node_q_glitches": 1, "pair_qcrit_fc": 18.0}
+
+
+# the DICE latch after extraction
+def dice_bench(tmp_path, corner, vdd, temp):
+    assert EXTRACTED.is_file(), "run make first: the bench needs the extracted netlist"
+    return seu.Bench(DICE, header(tmp_path, corner, vdd, temp), EXTRACTED, vdd, tmp_path / "runs")
+
+
+def test_unwritten_start_refused(tmp_path, monkeypatch):
+    """R8: with no strobe the loop rests wherever the operating point left it, and the bench must refuse."""
+    monkeypatch.setattr(seu, "LOAD_START", seu.STRIKE + 10)
+    monkeypatch.setattr(seu, "LOAD_END", seu.STRIKE + 11)
+    bench = dice_bench(tmp_path, "ss", 1.08, 125)
+    with pytest.raises(seu.BenchError, match="before the strike"):
+        bench.strike(1, [seu.Strike("x1", 1e-15, 50e-12)])
+
+
+def test_pair_qcrit_second_opinion(tmp_path):
+    bench = dice_bench(tmp_path, "tt", 1.2, 25)
+    pair = ("x1", "x3")
+    flipping, holding = bench.pair_qcrit(1, pair)
+    assert flipping is not None and flipping - holding <= seu.RESOLUTION + 1e-21
+
+    def run(charge):
+        return bench.strike(1, [seu.Strike(node, charge, seu.PAIR_FALL) for node in pair]).flipped
+
+    # fixed charges a femtocoulomb either side
+    assert not run(holding - 1e-15)
+    assert run(flipping + 1e-15)
+
+    # hand estimate: C VDD / 2 + I_on tf, C from the extracted wiring and gates, I_on of MP1
+    wiring = sum(float(value) for a, b, value in re.findall(r"^C\w*\s+(\S+)\s+(\S+)\s+(\S+)", EXTRACTED.read_text(), re.M)
+                 if "x1" in (a, b))
+    gates = 2.2e-15 * (1.2 + 0.74) / 1.0     # about 2.2 fF a um of 0.13 um gate, MP2 and MN4
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    (tmp_path / ".spiceinit").write_text(seu.kit_init(header(tmp_path)))
+    found = ngspice(tmp_path, "\n".join(["* restoring current", f".lib {models}/cornerMOSlv.lib mos_tt",
+                                         "Vd d 0 0", "Vg g 0 0", "Vs s 0 1.2",
+                                         "XP d g s s sg13_lv_pmos w=1.2u l=0.13u", ".op", ".control", "run",
+                                         "print -i(Vd)", ".endc", ".end", ""]).replace("print -i(Vd)", "let on = i(Vd)\nprint on"))
+    current = abs(found["on"])
+    estimate = (wiring + gates) * 1.2 / 2 + current * seu.PAIR_FALL
+    print(f"pair qcrit {holding * 1e15:.2f} fC, estimate {estimate * 1e15:.2f} fC (wiring {wiring * 1e15:.2f} fF, I_on {current * 1e6:.0f} uA)")
+    assert 0.5 <= holding / estimate <= 2.0, (holding, estimate, wiring, current)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed later. Each row
+The plan went through a design review before any design work, and a second review came later. Each row
 below is a case that failed in the plan, what the design does about it, and the test or run that covers
 it. A row whose part is not built yet names its row in signoff/pending and the part that will close it.
 

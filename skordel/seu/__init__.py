@@ -120,7 +120,7 @@ class Bench:
         missing = [node for node in [*storage.nodes, *storage.ports] if node not in nets]
         if missing:
             raise BenchError(f"{storage.cell} in {self.netlist} has no net {', '.join(missing)}")
-        self.slots = threading.Semaphore(workers or os.cpu_count() or 1)
+        self.slots = threading.Semaphore(workers or len(os.sched_getaffinity(0)))
         self.numbers = count()
         self.lock = threading.Lock()
 

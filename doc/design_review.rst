@@ -135,3 +135,63 @@ Second review
      - medium
      - error and parity capture flip-flops in each stage, loaded on READBACK and shifted out
      - not built yet; the rule is in unbuilt:block:chain
+
+Review of the first cells
+-------------------------
+
+The template changes, skordel_dicelatch_1, the upset bench, the pair check and the sampler went to a
+reviewer who saw only the requirements and the change, and who simulated the extracted latch to break
+them. Every case below came with its own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - after a write of 1 at ss, 1.08 V and -40 C (and tt at -40 C), the keeper's 0.42/0.8 um NMOS held cn
+       near 0.4 V against the C-element, Q never rose and the cell drew 44.5 uA
+     - high
+     - keeper feedback lengthened to 2 um; at ss -40 C Q now rises 0.92 ns after LOAD
+     - tests/test_seu.py::test_cold_write_reaches_q writes both values on the extracted latch at ss -40 C
+   * - V2
+     - the pair critical charge is searched with equal charges; 40 fC on x1 flips the latch with 6.3 fC on
+       x3 at ss, and 1000 fC with 4.2 fC
+     - medium
+     - none yet; the bench must search the second node's charge at fixed charges on the first
+     - open, unbuilt:bench:unequal_pair_charges
+   * - V3
+     - an NMOS drain at 1 and the PMOS drain at 0 of the node before it (x1 with x4) flip the latch at
+       10.6 fC at ss, and in the layout they were 1.79 um apart
+     - medium
+     - the pair check and the upset bench take these mixed pairs too; the ring's VSS source widened to
+       0.83 um so that they are 2.03 um apart; their critical charge (9.77 fC at ss) still misses 15 fC
+     - spec rows dicelatch_mixed_spacing (met) and dicelatch_mixed_qcrit (open, listed in
+       signoff/pending); tests/test_pairs.py::test_mixed_pair at 1.99 and 2.01 um
+   * - V4
+     - a P+ island on x1's net with no gate, 0.21 um from x3's PMOS drain, passed the pair check because
+       diffusion that touches no gate was dropped
+     - low
+     - every diffusion on a storage net is measured
+     - tests/test_pairs.py::test_gateless_junction_measured
+   * - V5
+     - a PMOS 0.105 um from the side edge, as the template allowed, fails pSD.c in a cell alone because
+       the cell's pSD ends at the edge
+     - medium
+     - PMOS side margin set to 0.18 um in skordel/template.py and doc/template.rst
+     - drc of every cell through signoff
+   * - V6
+     - D's Metal2 riser stood between its two tracks, so no Via1 fitted on either, and the router found
+       D on Metal2 only
+     - low
+     - the riser now stands on track 0; the pin rule does not yet see the cell's own Metal2
+     - pin access in CI (``make pins``); open, unbuilt:check:pin_via_obstacles
+   * - V7
+     - 30 fC on cn puts Q at the wrong level for 655 ps at ss; the Q glitch figure covers x1 to x4 only
+     - low
+     - none yet; the datasheet and doc/skordel_dicelatch_1.rst say which nodes the figure covers
+     - open, unbuilt:bench:output_stage_strikes

@@ -54,8 +54,8 @@ Side margins
 
 A neighbour of any cell may be skordel_tap_1, whose substrate tie fills its whole site. Every cell
 therefore keeps its NMOS diffusion 0.21 um from a side edge (Act.b) and its NMOS gates 0.33 um (pSD.j
-from the tie's pSD, which overhangs by 0.03 um). PMOS diffusion keeps 0.105 um, half of Act.b, because
-the PMOS band of every cell, the tap included, carries pSD and no N+ diffusion.
+from the tie's pSD, which overhangs by 0.03 um). PMOS diffusion keeps 0.18 um, because the cell's own
+pSD ends at the edge and must enclose it by pSD.c on its own, before any neighbour is placed.
 
 Pins
 ----
@@ -98,6 +98,11 @@ Separation of sensitive pairs
 The drain diffusions of the two nodes of a sensitive pair (x1 and x3, x2 and x4) must be at least 2.0 um
 apart, edge to edge, NMOS to NMOS and PMOS to PMOS. This holds in every latch layout, both stages of the
 flip-flop, and between storage nodes of different TMR copies that hold one value.
+
+A DICE loop has a second kind of pair. An NMOS drain at 1 struck low and the PMOS drain at 0 of the node
+that precedes it round the loop struck high push the loop the same way (x1 with x4 and x3 with x2 while
+the cell stores 1, x2 with x1 and x4 with x3 while it stores 0). These NMOS and PMOS drains keep the same
+2.0 um. Any diffusion on a storage net counts as a drain, whether or not it touches a gate.
 
 Metal2
 ------

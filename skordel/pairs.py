@@ -44,6 +44,12 @@ class Pair:
 class Result:
     cell: str
     pairs: list
+    mixed: list = None     # (NMOS node, PMOS node, least distance in um)
+
+    @property
+    def mixed_spacing(self):
+        values = [value for _, _, value in self.mixed or [] if value is not None]
+        return min(values) if values else None
 
     @property
     def min_spacing(self):
@@ -278,7 +284,10 @@ def storage_nets(nets, layout, cell, nodes):
 
 
 def drains(nets, shapes, owner, dbu):
-    """Drain diffusions of the storage nets, split into N+ and P+; ties touch no gate and drop out."""
+    """Diffusions of the storage nets, split into N+ and P+, with the gates that each one touches.
+
+    A piece that touches no gate is kept: a junction on a storage net collects charge like a drain.
+    """
     gates = [(gate, gate.bbox()) for gate in (shapes["Activ"] & shapes["GatPoly"]).merged().each()]
     wells = list(shapes["NWell"].each())
     found, problems = [], []
@@ -290,8 +299,6 @@ def drains(nets, shapes, owner, dbu):
         for kind, parts in (("PMOS", whole & shapes["pSD"]), ("NMOS", whole - shapes["pSD"])):
             for part in parts.each():
                 touched = gates_touched(part, gates)
-                if not touched:
-                    continue
                 inside = frozenset(number for number, well in enumerate(wells)
                                    if not (kdb.Region(part) & kdb.Region(well)).is_empty())
                 if kind == "PMOS" and not inside:
@@ -358,9 +365,21 @@ def check(cell, gds, schematic, netlist=None):
             problems.append(f"{first} and {second}: no drains of one kind on both nodes to measure")
         pairs.append(Pair(first, second, spacing, shared))
 
+    # an NMOS drain at 1 beside the PMOS drain of the node at 0 that it flips with
+    mixed = []
+    for nmos_node, pmos_node in described.mixed:
+        if nmos_node not in found or pmos_node not in found:
+            continue
+        ours = [drain for drain in drawn if drain.node == nmos_node and drain.kind == "NMOS"]
+        theirs = [drain for drain in drawn if drain.node == pmos_node and drain.kind == "PMOS"]
+        least = min((distance(a.polygon, b.polygon) for a in ours for b in theirs), default=None)
+        if least is None:
+            problems.append(f"{nmos_node} NMOS and {pmos_node} PMOS: no drains to measure")
+        mixed.append((nmos_node, pmos_node, None if least is None else round(least * dbu, 3)))
+
     if problems:
         raise PairError("\n".join(problems))
-    return Result(cell, pairs)
+    return Result(cell, pairs, mixed)
 
 
 def report(result):
@@ -370,8 +389,12 @@ def report(result):
                             for kind, value in pair.spacing.items())
         well = ", PMOS drains in one NWell" if pair.shared_well else ""
         lines.append(f"# {pair.first} {pair.second}: {spacing}{well}")
+    for nmos_node, pmos_node, value in result.mixed or []:
+        lines.append(f"# {nmos_node} NMOS {pmos_node} PMOS: {value:.3f} um")
     lines.append(f"min_spacing_um = {result.min_spacing:.3f}")
     lines.append(f"pmos_pairs_sharing_well = {result.pmos_pairs_sharing_well}")
+    if result.mixed:
+        lines.append(f"mixed_spacing_um = {result.mixed_spacing:.3f}")
     return "\n".join(lines) + "\n"
 
 

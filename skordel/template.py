@@ -104,7 +104,7 @@ psd_side_overhang = 0.0
 # Diffusion stays this far from a side edge: a full-width substrate tie (the tap cell) may abut there
 nmos_side_margin = rules.activ_space
 ngate_side_margin = round(rules.psd_tap_enclosure + rules.psd_ngate_space, 3)
-pmos_side_margin = round(rules.activ_space / 2, 3)
+pmos_side_margin = rules.psd_activ_enclosure
 
 # device bands
 nmos_bottom = round(tap_width / 2 + rules.psd_tap_enclosure + rules.psd_ngate_space, 3)

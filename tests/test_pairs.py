@@ -341,3 +341,50 @@ def test_command_line(dice_gds, tmp_path):
                              env=environment)
     assert missing.returncode != 0
     assert missing.stdout == ""
+
+
+# a junction with no gate on a storage net (review case V4)
+def test_gateless_junction_measured(tmp_path, judge):
+    sketch = Sketch()
+    ours = sketch.transistor("x1", 0.0, 0.0)
+    theirs = sketch.transistor("x3", ours[2] + 3.0, 0.0, drain_left=True)
+    island = (theirs[0] - 0.8, 0.1, theirs[0] - 0.5, 0.4)
+    sketch.box("Activ", *island)
+    sketch.contact(*centre(island))
+    half = CUT / 2 + PAD
+    sketch.box("Metal1", centre(ours)[0], centre(ours)[1] - half, centre(island)[0], centre(ours)[1] + half)
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+
+    status, out, err = judge(sketch.write(tmp_path / "island.gds"))
+    assert status == 0, err
+    assert figures(out)["min_spacing_um"] == pytest.approx(box_distance(island, theirs), abs=1e-3)
+
+
+# an NMOS drain beside the PMOS drain of the node it flips with (review case V3)
+@pytest.mark.parametrize("gap, passes", [(1.99, False), (2.01, True)])
+def test_mixed_pair(tmp_path, judge, monkeypatch, gap, passes):
+    from dataclasses import replace
+    monkeypatch.setitem(storage.CELLS, CELL, replace(storage.CELLS[CELL], mixed=(("x1", "x4"),)))
+    sketch = Sketch()
+    first = sketch.inverter("x1", 0.0)
+    rise = PMOS_Y - HIGH
+    across = math.sqrt(gap ** 2 - rise ** 2)
+    nmos_drain = (first[0] + SIDE + GATE, 0.0, first[2], HIGH)
+    start = round(nmos_drain[2] + across, 3)
+    last = sketch.inverter("x4", start, drain_left=True)
+    pmos_drain = (last[0], PMOS_Y, last[0] + SIDE, PMOS_Y + HIGH)
+    others = [sketch.inverter("x3", 10.0), sketch.inverter("x2", 16.0)]
+    for box in [first, last, *others]:
+        sketch.box("NWell", box[0] - WELL, box[1] - WELL, box[2] + WELL, box[3] + WELL)
+
+    status, out, err = judge(sketch.write(tmp_path / "mixed.gds"), "probe_cmos.spice")
+    assert status == 0, err
+    found = figures(out)
+    assert found["mixed_spacing_um"] == pytest.approx(box_distance(nmos_drain, pmos_drain), abs=1e-3)
+    assert (found["mixed_spacing_um"] >= tpl.pair_spacing) == passes
+
+
+def test_dicelatch_mixed_pairs(dice_gds, judge):
+    status, out, err = judge(dice_gds, ROOT / "cells" / DICE / f"{DICE}.spice", cell=DICE)
+    assert status == 0, err
+    assert figures(out)["mixed_spacing_um"] >= tpl.pair_spacing

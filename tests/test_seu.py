@@ -152,10 +152,17 @@ def test_report_least(order):
     small, large = (18.3e-15, 18.0e-15), (25.4e-15, 25.0e-15)
     first, second = (small, large) if order else (large, small)
     results = {(1, ("x1", "x3")): first, (1, ("x2", "x4")): second,
-               (0, ("x1", "x3")): large, (0, ("x2", "x4")): (None, 100e-15)}
+               (0, ("x1", "x3")): large, (0, ("x2", "x4")): (None, 100e-15),
+               (1, ("x1", "x4")): second, (1, ("x3", "x2")): first,
+               (0, ("x2", "x1")): large, (0, ("x4", "x3")): large}
     lines = seu.report(FakeBench(results))
     figures = seu.parse("\n".join(lines))
-    assert figures == {"single_node_flips": 1, "single_node_q_glitches": 1, "pair_qcrit_fc": 18.0}
+    assert figures == {"single_node_flips": 1, "single_node_q_glitches": 1, "pair_qcrit_fc": 18.0,
+                       "mixed_qcrit_fc": 18.0}
+
+
+def test_mixed_strikes_take_the_sensitive_value():
+    assert seu.mixed_strikes(DICE) == [(1, ("x1", "x4")), (1, ("x3", "x2")), (0, ("x2", "x1")), (0, ("x4", "x3"))]
 
 
 # the DICE latch after extraction
@@ -200,3 +207,11 @@ def test_pair_qcrit_second_opinion(tmp_path):
     estimate = (wiring + gates) * 1.2 / 2 + current * seu.PAIR_FALL
     print(f"pair qcrit {holding * 1e15:.2f} fC, estimate {estimate * 1e15:.2f} fC (wiring {wiring * 1e15:.2f} fF, I_on {current * 1e6:.0f} uA)")
     assert 0.5 <= holding / estimate <= 2.0, (holding, estimate, wiring, current)
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+def test_cold_write_reaches_q(tmp_path, stored):
+    """Review case V1: at ss and -40 C the keeper must not hold cn against the C-element."""
+    bench = dice_bench(tmp_path, "ss", 1.08, -40)
+    outcome = bench.strike(stored, [seu.Strike("x1", 0.0, 50e-12)])
+    assert not outcome.flipped and not outcome.glitch

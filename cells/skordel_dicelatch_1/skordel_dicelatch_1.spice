@@ -40,8 +40,8 @@ XMPC2 cn x2 c1 VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 * keeper: ck = !cn, with a long-channel feedback that holds cn while x2 and x4 differ
 XMNK ck cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMPK ck cn VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-XMNF cn ck VSS VSS sg13_lv_nmos w=0.42u l=0.8u ng=1 m=1
-XMPF cn ck VDD VDD sg13_lv_pmos w=0.84u l=0.8u ng=1 m=1
+XMNF cn ck VSS VSS sg13_lv_nmos w=0.42u l=2.0u ng=1 m=1
+XMPF cn ck VDD VDD sg13_lv_pmos w=0.84u l=2.0u ng=1 m=1
 
 * output
 XMNQ Q ck VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

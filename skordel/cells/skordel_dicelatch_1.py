@@ -1,7 +1,7 @@
 """skordel_dicelatch_1: DICE latch with one NWell for all PMOS."""
 
 from .. import template as tpl
-from ..layout import Cell
+from ..layout import Cell, snap_up
 from ..template import rules
 
 CELL = "skordel_dicelatch_1"
@@ -12,7 +12,7 @@ DRIVE_N, DRIVE_P = 0.74, 0.84
 SMALL_N, SMALL_P = 0.42, 0.55
 KEEP_N, KEEP_P = 0.42, 0.84
 OUT_N, OUT_P = 0.74, 1.12
-KEEP_LENGTH = 0.8
+KEEP_LENGTH = 2.0
 
 # heights
 NB = tpl.nmos_bottom
@@ -32,8 +32,9 @@ N_LOW = (NB, 0.95)       # sources and driver nodes keep their Metal1 low in the
 # Metal2, one level a net
 M2 = {"x2": 1.03, "x4": 1.44, "LOAD": 1.85, "x3": 2.54, "x1": 2.95, "D": 3.36}
 
-# w | T | x | MN | VSS | MN | x | T | w
-RING_STRIP = ["c", "g", "c:0.6", "g", "c", "g", "c:0.6", "g", "c"]
+# w | T | x | MN | VSS | MN | x | T | w; the wide VSS keeps each NMOS drain 2 um from the PMOS drain
+# of the neighbour node that it could flip together with
+RING_STRIP = ["c", "g", "c:0.6", "g", "c:0.83", "g", "c:0.6", "g", "c"]
 WALL = tpl.tap_width
 GAP = rules.activ_space
 
@@ -134,7 +135,8 @@ def build():
     bar_right = tpl.metal2_track(1) + tpl.pin_via_end
     half_bar = tpl.pin_bar_height / 2
     cell.pin("D", bar_left, PIN_Y - half_bar, max(bar_right, gate + M1_HALF), PIN_Y + half_bar)
-    d_via = round((tpl.metal2_track(0) + tpl.metal2_track(1)) / 2, 3)
+    # the riser stands on a track, so that a router's via fits on the other one
+    d_via = tpl.metal2_track(0)
     via(d_via, PIN_Y)
     lay.m2v(d_via, PIN_Y, M2["D"], pin="D")
 
@@ -159,8 +161,8 @@ def build():
     a = w1_n.right + GAP + WALL + GAP
     left_ring = cell.strip("n", a, NB, STORE_N, RING_STRIP, contacts={0: N_LOW, 2: N_LOW, 4: N_LOW})
     lay.ring(left_ring)
-    x1_p = cell.strip("p", a + 0.62, PB, STORE_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
-    x4_p = cell.strip("p", a + 1.86, PB, STORE_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
+    x1_p = store_p(cell, left_ring, 1)
+    x4_p = store_p(cell, left_ring, 3)
     ring_half(lay, left_ring, x1_p, x4_p, names=("x1", "x4"), remote_n="x2", crossing_n="x4",
               remote_p="x3", crossing_p="x1")
     lay.m1h(WIRE_N, w1_x, left_ring.region_x(0))
@@ -208,8 +210,8 @@ def build():
     b = w3_n.right + GAP + WALL + GAP
     right_ring = cell.strip("n", b, NB, STORE_N, RING_STRIP, contacts={0: N_LOW, 2: N_LOW, 4: N_LOW})
     lay.ring(right_ring)
-    x3_p = cell.strip("p", b + 0.62, PB, STORE_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
-    x2_p = cell.strip("p", b + 1.86, PB, STORE_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
+    x3_p = store_p(cell, right_ring, 1)
+    x2_p = store_p(cell, right_ring, 3)
     ring_half(lay, right_ring, x3_p, x2_p, names=("x3", "x2"), remote_n="x4", crossing_n="x2",
               remote_p="x1", crossing_p="x3")
     lay.m1h(WIRE_N, w3_x, right_ring.region_x(0))
@@ -269,7 +271,11 @@ def build():
     lay.m1h(LOCAL_N, cn_x, gk)
     cell.poly_contact(gf, LOCAL_P, pad="v")
 
-    o0 = keep_n.right + rules.activ_space
+    # The Q bar must reach two Metal2 tracks between the ck line and the Q column.
+    q_offset = 0.92
+    clear = rules.metal1_space + M1_HALF + tpl.pin_via_end
+    second = next(tpl.metal2_track(k) for k in range(200) if tpl.metal2_track(k) - tpl.metal2_pitch >= ck_x + clear)
+    o0 = max(keep_n.right + rules.activ_space, snap_up(second + tpl.pin_via_end - M1_HALF - q_offset))
     out_n = cell.strip("n", o0, NB, OUT_N, ["c", "g", "c:0.6"])
     out_p = cell.strip("p", o0, PB, OUT_P, ["c", "g", "c:0.6"], contacts=(P_FLOOR, 5))
     lay.join_gates(out_n, out_p, 0)
@@ -288,9 +294,17 @@ def build():
 
     # Q pin on the two tracks that end nearest the Q column
     track = max(k for k in range(sites) if tpl.metal2_track(k) + tpl.pin_via_end <= q_x + M1_HALF + 1e-9)
+    if tpl.metal2_track(track - 1) - tpl.pin_via_end < ck_x + M1_HALF + rules.metal1_space - 1e-9:
+        raise ValueError("the Q bar does not fit between the ck line and the Q column")
     q_left = tpl.metal2_track(track - 1) - tpl.pin_via_end
     cell.pin("Q", q_left, Q_Y - half_bar, q_x + M1_HALF, Q_Y + half_bar)
     return cell
+
+
+def store_p(cell, ring, region):
+    """Storage PMOS whose drain column stands over the ring's drain column."""
+    edge = rules.cont_activ_enclosure + rules.cont / 2
+    return cell.strip("p", ring.region_x(region) - edge, PB, STORE_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
 
 
 def ring_half(lay, ring, left_p, right_p, names, remote_n, crossing_n, remote_p, crossing_p):

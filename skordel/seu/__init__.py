@@ -247,7 +247,10 @@ def report(bench, workers=None):
         singles = bench.single_nodes(executor)
         pairs = {(stored, pair): executor.submit(bench.pair_qcrit, stored, pair)
                  for stored in (1, 0) for pair in bench.storage.pairs}
+        mixed = {(stored, pair): executor.submit(bench.pair_qcrit, stored, pair)
+                 for stored, pair in mixed_strikes(bench.storage)}
         pairs = {key: job.result() for key, job in pairs.items()}
+        mixed = {key: job.result() for key, job in mixed.items()}
 
     flips = sum(outcome.flipped for _, _, outcome in singles)
     glitches = sum(outcome.glitch for _, _, outcome in singles)
@@ -256,17 +259,32 @@ def report(bench, workers=None):
             what = "undecided" if outcome.undecided else ("flip" if outcome.flipped else "Q glitch")
             lines.append(f"# {what}: stored {stored}, {strike.node}, {strike.charge * 1e15:g} fC, "
                          f"{strike.fall * 1e12:g} ps")
+    lines += [f"single_node_flips = {flips}", f"single_node_q_glitches = {glitches}",
+              f"pair_qcrit_fc = {least_charge(pairs, 'pair', lines) * 1e15:.2f}"]
+    if mixed:
+        lines.append(f"mixed_qcrit_fc = {least_charge(mixed, 'mixed', lines) * 1e15:.2f}")
+    return lines
+
+
+def mixed_strikes(storage):
+    """(stored value, (node at 1, node at 0)) for each NMOS and PMOS drain pair that flips together."""
+    found = []
+    for nmos_node, pmos_node in storage.mixed:
+        for stored in (1, 0):
+            if storage.level(nmos_node, stored) == 1 and storage.level(pmos_node, stored) == 0:
+                found.append((stored, (nmos_node, pmos_node)))
+    return found
+
+
+def least_charge(results, kind, lines):
+    """Least holding charge of a set of bisections; each one is also written as a comment line."""
     least = None
-    for (stored, pair), (flipping, holding) in pairs.items():
+    for (stored, pair), (flipping, holding) in results.items():
         name = "+".join(pair)
         if flipping is None:
-            lines.append(f"# pair {name}, stored {stored}: holds at {holding * 1e15:g} fC")
-            value = holding
+            lines.append(f"# {kind} {name}, stored {stored}: holds at {holding * 1e15:g} fC")
         else:
-            lines.append(f"# pair {name}, stored {stored}: holds at {holding * 1e15:.2f} fC, "
+            lines.append(f"# {kind} {name}, stored {stored}: holds at {holding * 1e15:.2f} fC, "
                          f"flips at {flipping * 1e15:.2f} fC")
-            value = holding
-        least = value if least is None else min(least, value)
-    lines += [f"single_node_flips = {flips}", f"single_node_q_glitches = {glitches}",
-              f"pair_qcrit_fc = {least * 1e15:.2f}"]
-    return lines
+        least = holding if least is None else min(least, holding)
+    return least

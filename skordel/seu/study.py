@@ -49,7 +49,8 @@ def write(path, cell, results, falls, pairs, comments, started):
     tt, ss = results["tt"], results["ss"]
     rows = [("single-node flips (48 strikes)", "single_node_flips", "", "single-node critical charge ~1 pC (slide 4)"),
             ("Q glitches in the same strikes", "single_node_q_glitches", "", ""),
-            ("pair critical charge, 50 ps", "pair_qcrit_fc", " fC", "~40 fC (slide 4)")]
+            ("pair critical charge, 50 ps", "pair_qcrit_fc", " fC", "~40 fC (slide 4)"),
+            ("mixed NMOS and PMOS pair critical charge, 50 ps", "mixed_qcrit_fc", " fC", "")]
     table = ["   * - figure", "     - tt", "     - ss", "     - 130 nm reference, context only"]
     for title, key, unit, reference in rows:
         table += [f"   * - {title}", f"     - {tt[key]:g}{unit}", f"     - {ss[key]:g}{unit}", f"     - {reference}"]
@@ -69,7 +70,8 @@ storage node lies within 10 % of its rail. The stored value is judged on the sto
 the pulse, and Q (loaded with 3 fF) is watched for a mid-rail crossing throughout. The same bench runs
 inside sign-off as seu_dicelatch. A single node is struck with 100, 300 and 1000 fC at 50 and 200 ps
 fall times for both stored values. Both nodes of each sensitive pair are struck with equal charges,
-bisected from 0 to 100 fC to 0.5 fC, and the largest charge that still holds is reported.
+bisected from 0 to 100 fC to 0.5 fC, and the largest charge that still holds is reported. The mixed pairs
+are an NMOS drain at 1 with the PMOS drain at 0 of the node before it round the loop, struck the same way.
 
 The reference is "SEU latches in IBM 130 nm technology for SLHC/ATLAS". Its figures are printed beside
 ours as context only and are never limits.
@@ -86,13 +88,13 @@ Per pair at tt, stored value and charges that hold and flip:
 
 .. code-block:: text
 
-{chr(10).join('   ' + line for line in results['tt_lines'] if line.startswith('# pair'))}
+{chr(10).join('   ' + line for line in results['tt_lines'] if line.startswith(('# pair', '# mixed')))}
 
 Per pair at ss:
 
 .. code-block:: text
 
-{chr(10).join('   ' + line for line in results['ss_lines'] if line.startswith('# pair'))}
+{chr(10).join('   ' + line for line in results['ss_lines'] if line.startswith(('# pair', '# mixed')))}
 
 Pair separation
 ---------------

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import gds as gds_file
+from .gds import region
 from .storage import storage
 from .template import layer
 
@@ -62,24 +64,7 @@ class Result:
 
 # layout
 def read_cell(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PairError(f"{gds}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise PairError(f"{gds}: not a readable GDS file ({problem})") from None
-    if not layout.has_cell(name):
-        raise PairError(f"{gds}: no cell {name}")
-    return layout, layout.cell(name)
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return gds_file.read_cell(gds, name, PairError)
 
 
 def labels(layout, cell, metal):

@@ -103,17 +103,20 @@ class Layout:
         self.m1v(x, lower.bottom + 0.2, upper.bottom + 0.3)
         return x
 
+    def stage(self, x, widths, items, source, n_contacts=None, p_contacts=(P_FLOOR, 5)):
+        """One inverting stage: NMOS and PMOS strips with one gate, sources to the rails, drains joined."""
+        n = self.cell.strip("n", x, NB, widths[0], items, contacts=n_contacts)
+        p = self.cell.strip("p", x, PB, widths[1], items, contacts=p_contacts)
+        self.join_gates(n, p, 0)
+        self.rail_down(n, source)
+        self.rail_up(p, source)
+        return n, p, self.line(n, 1 - source, p, 1 - source)
+
     def ring(self, strip):
         left = strip.left - GAP - WALL
         right = strip.right + GAP + WALL
         self.cell.guard_ring(left, right, RING_TOP)
         return left, right
-
-
-def inverter(lay, x, gate_length, n_width, p_width, items_n, items_p, p_contacts=None):
-    n = lay.cell.strip("n", x, NB, n_width, items_n)
-    p = lay.cell.strip("p", x, PB, p_width, items_p, contacts=p_contacts)
-    return n, p
 
 
 def build():
@@ -123,12 +126,7 @@ def build():
 
     # left section: D pin and inverter DN, LOAD pin, driver W1
     x = tpl.nmos_side_margin
-    dn_n = cell.strip("n", x, NB, SMALL_N, ["c:0.62", "g", "c:0.45"])
-    dn_p = cell.strip("p", x, PB, SMALL_P, ["c:0.62", "g", "c:0.45"], contacts=(P_FLOOR, 5))
-    lay.join_gates(dn_n, dn_p, 0)
-    lay.rail_down(dn_n, 0)
-    lay.rail_up(dn_p, 0)
-    dn_x = lay.line(dn_n, 1, dn_p, 1)
+    dn_n, dn_p, dn_x = lay.stage(x, (SMALL_N, SMALL_P), ["c:0.62", "g", "c:0.45"], 0)
     gate = dn_n.gate_x(0)
     cell.poly_contact(gate, PIN_Y, pad="v")
     bar_left = tpl.metal2_track(0) - tpl.pin_via_end
@@ -141,12 +139,7 @@ def build():
     lay.m2v(d_via, PIN_Y, M2["D"], pin="D")
 
     x = dn_n.right + rules.activ_space
-    w1_n = cell.strip("n", x, NB, DRIVE_N, ["c:0.63", "g", "c:0.45"])
-    w1_p = cell.strip("p", x, PB, DRIVE_P, ["c:0.63", "g", "c:0.45"], contacts=(P_FLOOR, 3.45))
-    lay.join_gates(w1_n, w1_p, 0)
-    lay.rail_down(w1_n, 0)
-    lay.rail_up(w1_p, 0)
-    w1_x = lay.line(w1_n, 1, w1_p, 1)
+    w1_n, w1_p, w1_x = lay.stage(x, (DRIVE_N, DRIVE_P), ["c:0.63", "g", "c:0.45"], 0, p_contacts=(P_FLOOR, 3.45))
     gate = w1_n.gate_x(0)
     cell.poly_contact(gate, LOCAL_P, pad="v")
     lay.m1h(LOCAL_P, dn_x, gate)
@@ -170,21 +163,12 @@ def build():
 
     # middle: W4 (D), DM (D), W3 (dm)
     m0 = left_ring.right + GAP + WALL + GAP
-    w4_n = cell.strip("n", m0, NB, DRIVE_N, ["c", "g", "c:0.45"], contacts={1: N_LOW})
-    w4_p = cell.strip("p", m0, PB, DRIVE_P, ["c", "g", "c:0.45"], contacts=(P_FLOOR, 3.45))
-    lay.join_gates(w4_n, w4_p, 0)
-    lay.rail_down(w4_n, 1)
-    lay.rail_up(w4_p, 1)
-    w4_x = lay.line(w4_n, 0, w4_p, 0)
+    w4_n, w4_p, w4_x = lay.stage(m0, (DRIVE_N, DRIVE_P), ["c", "g", "c:0.45"], 1, n_contacts={1: N_LOW},
+                                 p_contacts=(P_FLOOR, 3.45))
     lay.m1h(WIRE_N, left_ring.region_x(4), w4_x)
 
     x = w4_n.right + rules.activ_space
-    dm_n = cell.strip("n", x, NB, SMALL_N, ["c:0.45", "g", "c:0.45"])
-    dm_p = cell.strip("p", x, PB, SMALL_P, ["c:0.45", "g", "c:0.45"], contacts=(P_FLOOR, 5))
-    lay.join_gates(dm_n, dm_p, 0)
-    lay.rail_down(dm_n, 0)
-    lay.rail_up(dm_p, 0)
-    dm_x = lay.line(dm_n, 1, dm_p, 1)
+    dm_n, dm_p, dm_x = lay.stage(x, (SMALL_N, SMALL_P), ["c:0.45", "g", "c:0.45"], 0)
     bridge = 2.0
     g1, g2 = w4_n.gates[0][0], dm_n.gates[0][1]
     lay.poly(g1, bridge - rules.poly_width / 2, g2, bridge + rules.poly_width / 2)
@@ -196,12 +180,8 @@ def build():
     lay.m2v(gate, M2["D"], d_contact, pin="D")
 
     x = dm_n.right + rules.activ_space
-    w3_n = cell.strip("n", x, NB, DRIVE_N, ["c", "g", "c:0.45"], contacts={0: N_LOW})
-    w3_p = cell.strip("p", x, PB, DRIVE_P, ["c", "g", "c:0.45"], contacts=(P_FLOOR, 3.45))
-    lay.join_gates(w3_n, w3_p, 0)
-    lay.rail_down(w3_n, 0)
-    lay.rail_up(w3_p, 0)
-    w3_x = lay.line(w3_n, 1, w3_p, 1)
+    w3_n, w3_p, w3_x = lay.stage(x, (DRIVE_N, DRIVE_P), ["c", "g", "c:0.45"], 0, n_contacts={0: N_LOW},
+                                 p_contacts=(P_FLOOR, 3.45))
     gate = w3_n.gate_x(0)
     cell.poly_contact(gate, LOCAL_P, pad="v")
     lay.m1h(LOCAL_P, dm_x, gate)
@@ -227,12 +207,8 @@ def build():
 
     # right section: W2 (D), C-element, keeper, output
     r0 = right_ring.right + GAP + WALL + GAP
-    w2_n = cell.strip("n", r0, NB, DRIVE_N, ["c", "g", "c:0.45"], contacts={1: N_LOW})
-    w2_p = cell.strip("p", r0, PB, DRIVE_P, ["c", "g", "c:0.45"], contacts=(P_FLOOR, 3.45))
-    lay.join_gates(w2_n, w2_p, 0)
-    lay.rail_down(w2_n, 1)
-    lay.rail_up(w2_p, 1)
-    w2_x = lay.line(w2_n, 0, w2_p, 0)
+    w2_n, w2_p, w2_x = lay.stage(r0, (DRIVE_N, DRIVE_P), ["c", "g", "c:0.45"], 1, n_contacts={1: N_LOW},
+                                 p_contacts=(P_FLOOR, 3.45))
     lay.m1h(WIRE_N, right_ring.region_x(4), w2_x)
     gate = w2_p.gate_x(0)
     d_end = round(w2_p.top + rules.polycont_activ_space + HALF_CONT, 3)
@@ -276,12 +252,7 @@ def build():
     clear = rules.metal1_space + M1_HALF + tpl.pin_via_end
     second = next(tpl.metal2_track(k) for k in range(200) if tpl.metal2_track(k) - tpl.metal2_pitch >= ck_x + clear)
     o0 = max(keep_n.right + rules.activ_space, snap_up(second + tpl.pin_via_end - M1_HALF - q_offset))
-    out_n = cell.strip("n", o0, NB, OUT_N, ["c", "g", "c:0.6"])
-    out_p = cell.strip("p", o0, PB, OUT_P, ["c", "g", "c:0.6"], contacts=(P_FLOOR, 5))
-    lay.join_gates(out_n, out_p, 0)
-    lay.rail_down(out_n, 0)
-    lay.rail_up(out_p, 0)
-    q_x = lay.line(out_n, 1, out_p, 1)
+    out_n, out_p, q_x = lay.stage(o0, (OUT_N, OUT_P), ["c", "g", "c:0.6"], 0)
     go = out_n.gate_x(0)
     cell.poly_contact(go, LOCAL_P, pad="v")
     lay.m1h(LOCAL_P, gf, go)

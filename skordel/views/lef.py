@@ -8,7 +8,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import gds as gds_file
 from .. import template as tpl
+from ..gds import region
 from ..template import layer
 
 GENERATOR = "skordel/views/lef.py"
@@ -21,25 +23,7 @@ class LefError(Exception):
 
 
 def read_cell(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise LefError(f"{gds}: not a readable GDS file ({problem})") from None
-    if not layout.has_cell(name):
-        raise LefError(f"{gds}: no cell {name}")
-    return layout, layout.cell(name)
-
-
-def region(layout, cell, name):
-    number, datatype = layer(name)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return gds_file.read_cell(gds, name, LefError)
 
 
 def boundary(layout, cell):

@@ -151,15 +151,8 @@ def build():
     via(load_via, M2["LOAD"], pad1="h", pad2="h")
 
     # ring L: w1 T1 x1 MN1 VSS MN4 x4 T4 w4
-    a = w1_n.right + GAP + WALL + GAP
-    left_ring = cell.strip("n", a, NB, STORE_N, RING_STRIP, contacts={0: N_LOW, 2: N_LOW, 4: N_LOW})
-    lay.ring(left_ring)
-    x1_p = store_p(cell, left_ring, 1)
-    x4_p = store_p(cell, left_ring, 3)
-    ring_half(lay, left_ring, x1_p, x4_p, names=("x1", "x4"), remote_n="x2", crossing_n="x4",
-              remote_p="x3", crossing_p="x1")
-    lay.m1h(WIRE_N, w1_x, left_ring.region_x(0))
-    lay.rail_down(left_ring, 2)
+    left_ring, x1_p, x4_p = storage_half(lay, w1_n.right + GAP + WALL + GAP, w1_x, names=("x1", "x4"),
+                                         remote_n="x2", crossing_n="x4", remote_p="x3", crossing_p="x1")
 
     # middle: W4 (D), DM (D), W3 (dm)
     m0 = left_ring.right + GAP + WALL + GAP
@@ -187,15 +180,8 @@ def build():
     lay.m1h(LOCAL_P, dm_x, gate)
 
     # ring R: w3 T3 x3 MN3 VSS MN2 x2 T2 w2
-    b = w3_n.right + GAP + WALL + GAP
-    right_ring = cell.strip("n", b, NB, STORE_N, RING_STRIP, contacts={0: N_LOW, 2: N_LOW, 4: N_LOW})
-    lay.ring(right_ring)
-    x3_p = store_p(cell, right_ring, 1)
-    x2_p = store_p(cell, right_ring, 3)
-    ring_half(lay, right_ring, x3_p, x2_p, names=("x3", "x2"), remote_n="x4", crossing_n="x2",
-              remote_p="x1", crossing_p="x3")
-    lay.m1h(WIRE_N, w3_x, right_ring.region_x(0))
-    lay.rail_down(right_ring, 2)
+    right_ring, x3_p, x2_p = storage_half(lay, w3_n.right + GAP + WALL + GAP, w3_x, names=("x3", "x2"),
+                                          remote_n="x4", crossing_n="x2", remote_p="x1", crossing_p="x3")
 
     # crossings between the halves
     lay.m2h(M2["x2"], left_ring.gate_x(1), right_ring.region_x(3))
@@ -270,6 +256,18 @@ def build():
     q_left = tpl.metal2_track(track - 1) - tpl.pin_via_end
     cell.pin("Q", q_left, Q_Y - half_bar, q_x + M1_HALF, Q_Y + half_bar)
     return cell
+
+
+def storage_half(lay, left, driver_x, names, **crossings):
+    """One guard ring with its two storage nodes, the PMOS above them and the wire from the outer driver."""
+    ring = lay.cell.strip("n", left, NB, STORE_N, RING_STRIP, contacts={0: N_LOW, 2: N_LOW, 4: N_LOW})
+    lay.ring(ring)
+    first_p = store_p(lay.cell, ring, 1)
+    second_p = store_p(lay.cell, ring, 3)
+    ring_half(lay, ring, first_p, second_p, names=names, **crossings)
+    lay.m1h(WIRE_N, driver_x, ring.region_x(0))
+    lay.rail_down(ring, 2)
+    return ring, first_p, second_p
 
 
 def store_p(cell, ring, region):

@@ -39,10 +39,10 @@ build/lef/skordel_site.lef: skordel/views/lef.py skordel/template.py $(VENV)/.do
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v skordel/views/lef.py $(VENV)/.done
 	$(PY) -m skordel.views.lef --cell $* --gds $< --verilog cells/$*/$*.v --out $@
 
-# extracted netlists, as sign-off simulates them
+# extracted netlists, as sign-off simulates them, and the kit latch that the delay bench compares with
 extract: build/extracted/.done
 build/extracted/.done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIGS)
-	$(TIMED) signoff extract signoff/skordel.toml $(CELLS)
+	$(TIMED) signoff extract signoff/skordel.toml $(CELLS) sg13g2_dlhq_1
 	touch $@
 
 # routed block of every row cell

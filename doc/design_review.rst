@@ -195,3 +195,90 @@ them. Every case below came with its own run.
      - low
      - none yet; the datasheet and doc/skordel_dicelatch_1.rst say which nodes the figure covers
      - open, unbuilt:bench:output_stage_strikes
+
+Later review of the plan
+------------------------
+
+After the first cells, the parts of the plan that changed (the DICE latch revision, mixed pairs,
+characterisation grids, the flip-flop bench at both CLK levels, per-stage error capture in the chain and
+the CI budget) went to one fresh reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - the mixed-pair row of 15 fC at ss needs about twice today's storage widths and 2.5 times the write
+       devices (16.0 fC), which folds every storage device and leaves no room for the 2 um separations in
+       30 sites
+     - high
+     - the revised latch keeps today's storage widths; the named pairs keep 15 fC and the mixed-pair
+       figure stays a measured, listed miss
+     - spec rows dicelatch_pair_qcrit (26.56 fC at tt, 20.31 fC at ss) and dicelatch_mixed_qcrit (13.28
+       and 9.77 fC, open in signoff/pending); the variant table in doc/skordel_dicelatch_1.rst
+   * - T2
+     - characterisation at the planned 0.3 s a point needs 28.5 core-minutes, and about 65 at the
+       measured mean of a 5 x 5 grid, because every transient ran to a fixed end
+     - high
+     - each transient ends once its output has settled; the budget row is re-based on a measured run
+     - the characteriser issue (Liberty and Verilog timing for the DICE latches), not built yet;
+       unbuilt:view:liberty and unbuilt:budget:ci_three_corners in signoff/pending
+   * - T3
+     - the upset row counted the slice and the flip-flop at one latch's cost, but a run on two latches
+       costs 1.7 times one latch's
+     - medium
+     - strikes resume from a saved written state (snsave and snload in ``ngspice -p``)
+     - the issue that draws the isolated-well and interleaved layouts, not built yet;
+       unbuilt:bench:seu_saved_state in signoff/pending; CI prints the upset step's time
+   * - T4
+     - the locked area goal of 61.68 um2 (25 sites) lies below the NMOS row's lower bound of 26 sites at
+       today's sizes
+     - medium
+     - the goal stays as locked and the cell's document reports how close the latch comes
+     - goals row skordel_dicelatch_1.area_um2 (106.44 um2, 44 sites, open in signoff/pending)
+   * - T5
+     - a constraint probe at 0.7 v lands on the safe side of a negative hold
+     - low
+     - probe at v - 0.3 abs(v)
+     - the characteriser issue, with a test on a negative hold; not built yet
+
+Review of the latch revision
+----------------------------
+
+The revised schematic of skordel_dicelatch_1 went to a reviewer who saw only the requirements and the
+change, in the form of the shared-input variant (one input inverter for both D drivers, C-element on x1
+and x3, no keeper; cells/skordel_dicelatch_1/variants/sharedinput.spice). The reviewer ran about 310
+ngspice runs on the schematic netlists. The drawn latch took U1's fix and differs from the variant
+under review in its output stage (C-element on x2 and x4 with two inverters to Q), so U2 was not rerun on it.
+The areas the reviewer tried without a fault were: cn floating during storage-node strikes up to 1000 fC
+at ss, ff and tt, coupling from the struck node into cn, a strike on a node whose pass device turns on
+with LOAD low, writes at ss, ff and fs from -40 C to 125 C, setup at ss, hold at ff, pair strikes of
+15 fC and the delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - with one inverter feeding both x1 and x3 drivers, a 300 fC, 200 ps strike on dn while LOAD is high
+       and D has just moved keeps the old value in both directions at ss; the separate dn and dm of the
+       first latch stored the new value
+     - medium
+     - the drawn latch keeps two input inverters, dn for w1 and dm for w3
+     - LVS against the schematic; strikes during a write are part of unbuilt:study:strike_timing
+   * - U2
+     - without a keeper, 100 fC on the C-element's inner node c1 puts Q at the wrong rail at ss while the
+       stored value holds; the keeper of the first latch held Q there
+     - low
+     - none in the cell; the output-stage nodes are to be struck by the bench and reported
+     - open, unbuilt:bench:output_stage_strikes

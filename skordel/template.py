@@ -1,6 +1,8 @@
 """Skordel cell template for SG13G2: every number that the cells share."""
 
-from c4m.pdk.ihpsg13g2 import tech, gds_layers, textgds_layers
+from c4m.flexcell.activecolumnscell import _ActiveColumnsCanvas
+from c4m.pdk.ihpsg13g2 import tech, gds_layers, textgds_layers, StdCellFactory, stdcellcanvas as canvas
+from pdkmaster.design.library import RoutingGaugeLibrary
 from pdkmaster.technology import primitive as prm
 
 primitives = tech.primitives
@@ -83,6 +85,18 @@ def layer(name):
     return gds_layers[name]
 
 
+# dimensions the flexcell canvas derives from the kit rules
+# Flexcell keeps these on private attributes, so requirements.txt pins its version and
+# tests/test_template.py holds the numbers. Its cell height, rails and well edge are not ours.
+column_canvas = _ActiveColumnsCanvas(fab=StdCellFactory(lib=RoutingGaugeLibrary(
+    name="skordel_canvas", tech=tech, routinggauge=canvas.routinggauge)))
+tap_width = round(column_canvas._actcont_width, 3)
+nmos_well_space = round(column_canvas._min_nact_nwell_space, 3)
+pmos_well_enclosure = round(column_canvas._min_pact_nwell_enclosure, 3)
+psd_pmos_enclosure = tuple(round(value, 3) for value in canvas._min_psd_enc.spec)
+metal1_landing_width = round(canvas._pin_width, 3)
+
+
 # template
 site = "skordel_site"
 site_width = 0.48
@@ -94,7 +108,6 @@ metal2_track_offset = 0.24
 metal2_pitch = site_width
 
 rail_width = 0.44
-tap_width = 0.30
 well_bottom = 2.52
 well_overhang_top = 0.39
 well_overhang_side = 0.24
@@ -104,19 +117,19 @@ psd_side_overhang = 0.0
 # Diffusion stays this far from a side edge: a full-width substrate tie (the tap cell) may abut there
 nmos_side_margin = rules.activ_space
 ngate_side_margin = round(rules.psd_tap_enclosure + rules.psd_ngate_space, 3)
-pmos_side_margin = rules.psd_activ_enclosure
+pmos_side_margin = psd_pmos_enclosure[0]
 
 # device bands
 nmos_bottom = round(tap_width / 2 + rules.psd_tap_enclosure + rules.psd_ngate_space, 3)
-nmos_top = round(well_bottom - rules.well_activ_space, 3)
-pmos_bottom = round(well_bottom + rules.well_activ_enclosure, 3)
+nmos_top = round(well_bottom - nmos_well_space, 3)
+pmos_bottom = round(well_bottom + pmos_well_enclosure, 3)
 ntap_bottom = height - tap_width / 2
 psd_top = round(ntap_bottom - rules.psd_ntap_space, 3)
-pmos_top = round(psd_top - rules.psd_pgate_enclosure, 3)
+pmos_top = round(psd_top - psd_pmos_enclosure[1], 3)
 
 # pin rule: a Via1 on each of two Metal2 tracks
 pin_tracks = 2
-pin_bar_height = round(rules.via1 + 2 * rules.via1_metal1_enclosure[0], 3)
+pin_bar_height = metal1_landing_width
 pin_via_end = round(rules.via1 / 2 + rules.via1_metal1_enclosure[1], 3)
 
 # pair separation, drain to drain

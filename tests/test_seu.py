@@ -211,7 +211,7 @@ def test_pair_qcrit_second_opinion(tmp_path):
 
 @pytest.mark.parametrize("stored", [1, 0])
 def test_cold_write_reaches_q(tmp_path, stored):
-    """Review case V1: at ss and -40 C the keeper must not hold cn against the C-element."""
+    """Review case V1: at ss and -40 C a write must reach Q through the C-element."""
     bench = dice_bench(tmp_path, "ss", 1.08, -40)
     outcome = bench.strike(stored, [seu.Strike("x1", 0.0, 50e-12)])
     assert not outcome.flipped and not outcome.glitch

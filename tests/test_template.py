@@ -58,3 +58,37 @@ def test_size_cases(case, fails):
 def test_garbled_lef_fails():
     with pytest.raises(pinrule.PinRuleError):
         pinrule.parse("MACRO broken\n  SIZE 0.48 BY ;\nEND broken\n", "garbled")
+
+
+# flexcell canvas values, with the numbers the template held before it took them
+CANVAS = [
+    ("tap_width", 0.30),
+    ("nmos_well_space", 0.31),
+    ("pmos_well_enclosure", 0.31),
+    ("psd_pmos_enclosure", (0.18, 0.30)),
+    ("metal1_landing_width", 0.21),
+]
+BANDS = [
+    ("nmos_bottom", 0.48),
+    ("nmos_top", 2.21),
+    ("pmos_bottom", 2.83),
+    ("pmos_top", 4.56),
+    ("ntap_bottom", 4.89),
+    ("psd_top", 4.86),
+    ("pmos_side_margin", 0.18),
+    ("pin_bar_height", 0.21),
+]
+
+
+@pytest.mark.parametrize("name, value", CANVAS + BANDS)
+def test_canvas_numbers(name, value):
+    assert getattr(tpl, name) == value
+
+
+def test_canvas_against_rules():
+    rules = tpl.rules
+    assert tpl.tap_width == round(rules.cont + 2 * rules.cont_activ_enclosure, 3)
+    assert tpl.nmos_well_space == max(rules.well_activ_space, rules.psd_ngate_space)
+    assert tpl.pmos_well_enclosure == max(rules.well_activ_enclosure, rules.psd_pgate_enclosure)
+    assert tpl.psd_pmos_enclosure == (rules.psd_activ_enclosure, rules.psd_pgate_enclosure)
+    assert tpl.metal1_landing_width == round(rules.via1 + 2 * rules.via1_metal1_enclosure[0], 3)

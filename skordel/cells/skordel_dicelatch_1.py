@@ -9,10 +9,9 @@ CELL = "skordel_dicelatch_1"
 # device widths, as in the schematic
 STORE_N, STORE_P = 0.74, 1.2
 DRIVE_N, DRIVE_P = 0.74, 0.84
-SMALL_N, SMALL_P = 0.42, 0.55
-KEEP_N, KEEP_P = 0.42, 0.84
+INPUT_N, INPUT_P = 0.74, 1.12
+MERGE_N, MERGE_P = 0.74, 1.5
 OUT_N, OUT_P = 0.74, 1.12
-KEEP_LENGTH = 2.0
 
 # heights
 NB = tpl.nmos_bottom
@@ -26,6 +25,7 @@ HIGH_P = 2.61            # the other one, which climbs to its crossing
 WIRE_N = 0.85            # Metal1 from a driver into a ring, over the wall
 PIN_Y = 2.0
 Q_Y = 1.6
+CN_Y = 4.25            # cn over the top of the output PMOS
 P_FLOOR = 2.98           # PMOS contacts start here, clear of the channel vias
 N_LOW = (NB, 0.95)       # sources and driver nodes keep their Metal1 low in the rings
 
@@ -126,7 +126,7 @@ def build():
 
     # left section: D pin and inverter DN, LOAD pin, driver W1
     x = tpl.nmos_side_margin
-    dn_n, dn_p, dn_x = lay.stage(x, (SMALL_N, SMALL_P), ["c:0.62", "g", "c:0.45"], 0)
+    dn_n, dn_p, dn_x = lay.stage(x, (INPUT_N, INPUT_P), ["c:0.62", "g", "c:0.45"], 0)
     gate = dn_n.gate_x(0)
     cell.poly_contact(gate, PIN_Y, pad="v")
     bar_left = tpl.metal2_track(0) - tpl.pin_via_end
@@ -161,7 +161,7 @@ def build():
     lay.m1h(WIRE_N, left_ring.region_x(4), w4_x)
 
     x = w4_n.right + rules.activ_space
-    dm_n, dm_p, dm_x = lay.stage(x, (SMALL_N, SMALL_P), ["c:0.45", "g", "c:0.45"], 0)
+    dm_n, dm_p, dm_x = lay.stage(x, (INPUT_N, INPUT_P), ["c:0.45", "g", "c:0.45"], 0)
     bridge = 2.0
     g1, g2 = w4_n.gates[0][0], dm_n.gates[0][1]
     lay.poly(g1, bridge - rules.poly_width / 2, g2, bridge + rules.poly_width / 2)
@@ -204,44 +204,44 @@ def build():
     lay.m2v(gate, M2["D"], d_end, pin="D")
     lay.m2h(M2["D"], d_via, gate, pin="D")
 
-    # VSS x4 n x2 cn F VSS K ck
+    # C-element: VSS x4 n x2 cn
     c0 = w2_n.right + rules.activ_space
-    items = ["c", "g", "n:0.4", "g", "c:0.6", f"g:{KEEP_LENGTH}", "c", "g", "c:0.45"]
-    keep_n = cell.strip("n", c0, NB, KEEP_N, items)
-    keep_p = cell.strip("p", c0, PB, KEEP_P, items, contacts=(P_FLOOR, 5))
-    for gate in range(4):
-        lay.join_gates(keep_n, keep_p, gate)
-    lay.rail_down(keep_n, 0)
-    lay.rail_down(keep_n, 3)
-    lay.rail_up(keep_p, 0)
-    lay.rail_up(keep_p, 3)
-    cn_x = lay.line(keep_n, 2, keep_p, 2)
-    ck_x = lay.line(keep_n, 4, keep_p, 4)
-    gx4 = keep_n.gate_x(0)
+    items = ["c", "g", "n:0.4", "g", "c:0.6"]
+    merge_n = cell.strip("n", c0, NB, MERGE_N, items, contacts={0: N_LOW})
+    merge_p = cell.strip("p", c0, PB, MERGE_P, items, contacts=(P_FLOOR, 5))
+    for gate in range(2):
+        lay.join_gates(merge_n, merge_p, gate)
+    lay.rail_down(merge_n, 0)
+    lay.rail_up(merge_p, 0)
+    cn_x = lay.line(merge_n, 2, merge_p, 2)
+    gx4 = merge_n.gate_x(0)
     cell.poly_contact(gx4, M2["x4"], pad="v")
     via(gx4, M2["x4"], pad2="h", alone=True)
     lay.m2h(M2["x4"], right_ring.gate_x(1), gx4)
-    gx2 = keep_n.gate_x(1)
-    gx2_y = round(keep_n.top + rules.polycont_activ_space + HALF_CONT, 3)
+    gx2 = merge_n.gate_x(1)
+    gx2_y = round(merge_n.top + rules.polycont_activ_space + HALF_CONT, 3)
     cell.poly_contact(gx2, gx2_y, pad="v")
     via(gx2, gx2_y, pad2="h", alone=True)
     lay.m2h(M2["x2"], right_ring.region_x(3), gx2)
     lay.m2v(gx2, M2["x2"], gx2_y)
-    gf = keep_n.gate_x(2)
-    gk = keep_n.gate_x(3)
-    cell.poly_contact(gk, LOCAL_N, pad="v")
-    lay.m1h(LOCAL_N, cn_x, gk)
-    cell.poly_contact(gf, LOCAL_P, pad="v")
 
-    # The Q bar must reach two Metal2 tracks between the ck line and the Q column.
-    q_offset = 0.92
-    clear = rules.metal1_space + M1_HALF + tpl.pin_via_end
-    second = next(tpl.metal2_track(k) for k in range(200) if tpl.metal2_track(k) - tpl.metal2_pitch >= ck_x + clear)
-    o0 = max(keep_n.right + rules.activ_space, snap_up(second + tpl.pin_via_end - M1_HALF - q_offset))
-    out_n, out_p, q_x = lay.stage(o0, (OUT_N, OUT_P), ["c", "g", "c:0.6"], 0)
-    go = out_n.gate_x(0)
+    # output: ck K VSS Q q, ck = !cn and Q = !ck
+    k0 = merge_n.right + rules.activ_space
+    items = ["c:0.6", "g", "c:0.6", "g", "c:0.6"]
+    out_n = cell.strip("n", k0, NB, OUT_N, items)
+    out_p = cell.strip("p", k0, PB, OUT_P, items, contacts=(P_FLOOR, 5))
+    for gate in range(2):
+        lay.join_gates(out_n, out_p, gate)
+    lay.rail_down(out_n, 1)
+    lay.rail_up(out_p, 1)
+    ck_x = lay.line(out_n, 0, out_p, 0)
+    q_x = lay.line(out_n, 2, out_p, 2)
+    # cn reaches the K gate above the PMOS, where the ck column has ended
+    gk = lay.contact_at(out_p, 0, CN_Y, pad="v")
+    lay.m1h(CN_Y, cn_x, gk)
+    go = out_n.gate_x(1)
     cell.poly_contact(go, LOCAL_P, pad="v")
-    lay.m1h(LOCAL_P, gf, go)
+    lay.m1h(LOCAL_P, ck_x, go)
 
     # width and frame
     right = out_n.right + tpl.nmos_side_margin
@@ -251,9 +251,9 @@ def build():
 
     # Q pin on the two tracks that end nearest the Q column
     track = max(k for k in range(sites) if tpl.metal2_track(k) + tpl.pin_via_end <= q_x + M1_HALF + 1e-9)
-    if tpl.metal2_track(track - 1) - tpl.pin_via_end < ck_x + M1_HALF + rules.metal1_space - 1e-9:
-        raise ValueError("the Q bar does not fit between the ck line and the Q column")
     q_left = tpl.metal2_track(track - 1) - tpl.pin_via_end
+    if q_left < ck_x + M1_HALF + rules.metal1_space - 1e-9:
+        raise ValueError("the Q bar does not fit between the ck column and the Q column")
     cell.pin("Q", q_left, Q_Y - half_bar, q_x + M1_HALF, Q_Y + half_bar)
     return cell
 

@@ -7,7 +7,7 @@ pairs and guard rings, drawn on a 5.04 um template (doc/template.rst) for sg13_l
 
 | cell | function | state |
 |---|---|---|
-| skordel_dicelatch_1 | DICE latch, transparent while LOAD is high | drawn; DRC, LVS and LEF clean; upset bench and pair check at tt and ss (doc/seu_study.rst) |
+| skordel_dicelatch_1 | DICE latch, transparent while LOAD is high | drawn, 44 sites; DRC, LVS and LEF clean; upset bench, pair check and delay bench against sg13g2_dlhq_1 at tt and ss (doc/skordel_dicelatch_1.rst, doc/seu_study.rst) |
 | skordel_tap_1 | well and substrate tie, row end | drawn |
 | skordel_fill_1 | filler | drawn |
 
@@ -24,21 +24,33 @@ On a fresh machine, from the top of the repository:
 
 `make` creates `.venv` from requirements.txt. Generated views go to build/. `make views` copies the rebuilt
 LEF files into lef/, where they are committed. `make study` rewrites doc/seu_study.rst and `make pinaccess`
-reports/pin_access.txt; neither runs in CI. CI runs `.ci/run`, which installs the system packages,
-prints signoff/pending and calls `make test`.
+reports/pin_access.txt, and `PYTHONPATH=. .venv/bin/python tools/latch_variants.py` compares the latch's
+schematic variants (cells/skordel_dicelatch_1/variants); none of them runs in CI. CI runs `.ci/run`, which
+installs the system packages, prints signoff/pending and calls `make test`.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3 with PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout | layout generators and LEF writer (pinned in requirements.txt) |
+| PDKMaster | technology object from which skordel/template.py reads the kit rules |
+| c4m-pdk-ihpsg13g2 | SG13G2 for PDKMaster (rules, GDS layer numbers) and flexcell's canvas for sg13_lv devices |
+| c4m-flexcell | its canvas gives the template five dimensions derived from the kit rules: tie Activ width, NMOS Activ clearance below the NWell edge, PMOS Activ enclosure above it, pSD enclosure of PMOS Activ and the Metal1 width that lands a Via1 |
+| pdkmaster-io-klayout | imported by c4m-pdk-ihpsg13g2 when it loads; no project code calls it, and it is pinned to keep the environment repeatable |
+| klayout (Python module) | writes and reads GDS for the generators, the LEF writer, the pair check and the sampler merge |
 | IHP SG13G2 PDK under $PDK_ROOT | rules, device models, KLayout DRC and LVS decks |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Magic, Netgen, KLayout, ngspice 45 | run by signoff for extraction, LVS, DRC and simulation; ngspice also by the upset bench |
 | OpenROAD | places and routes the sampler block (flow/sampler) and reports the router's pin access |
 | pytest | tests of the project's own code |
 
-Every package named in the requirements is served by the registries, so none is replaced.
+The cells are not placed with flexcell. Its cells bring each signal pin out as a vertical Metal1 column
+0.21 um wide, which cannot hold a Via1 centred on a Metal2 track, and no horizontal bar fits beside it, so
+they fail our pin rule (a Via1 on each of two Metal2 tracks). Flexcell also draws its rails inside the
+cell, whereas ours straddle the top and bottom edges. Every cell with signal pins is therefore placed by
+our own generator (skordel/layout), which takes from the canvas only the five dimensions above. Flexcell's
+cell height, placement grid, rails and well edge are not used. The template reads the five dimensions from
+private attributes of the canvas, so requirements.txt pins flexcell and tests/test_template.py holds the
+numbers. Every package that the requirements name is served by the registries, so none is replaced.
 
 ## Sign-off
 

@@ -240,7 +240,7 @@ the CI budget) went to one fresh reviewer.
        today's sizes
      - medium
      - the goal stays as locked and the cell's document reports how close the latch comes
-     - goals row skordel_dicelatch_1.area_um2 (106.44 um2, 44 sites, open in signoff/pending)
+     - goals row skordel_dicelatch_1.area_um2 (104.03 um2, 43 sites, open in signoff/pending)
    * - T5
      - a constraint probe at 0.7 v lands on the safe side of a negative hold
      - low

@@ -85,7 +85,7 @@ inverters and C-element inputs, so its wiring stays close to the first drawing's
 Layout
 ------
 
-The cell is 44 sites wide (21.12 um, 106.44 um2). From left to right it holds the D and LOAD pins with
+The cell is 43 sites wide (20.64 um, 104.03 um2). From left to right it holds the D and LOAD pins with
 the inverter DN and driver W1, the left guard ring, the drivers W4, DM and W3, the right guard ring, and
 the output section with W2, the C-element, K and the output inverter.
 
@@ -101,8 +101,8 @@ D and LOAD pins, DN, W1                    6.3 sites       6.3 sites
 left ring                                  8.9 sites       8.9 sites
 W4, DM, W3                                 7.7 sites       7.7 sites
 right ring                                 8.9 sites       8.9 sites
-W2, C-element, keeper or K, output, edge   16.2 sites      12.2 sites
-total                                      48 sites        44 sites
+W2, C-element, keeper or K, output, edge   16.2 sites      11.2 sites
+total                                      48 sites        43 sites
 =========================================  ==============  ==============
 
 The four nets that cross between the halves, and LOAD and D, still run on horizontal Metal2:
@@ -118,8 +118,9 @@ x1     2.95 um
 D      3.36 um
 =====  ============
 
-A router can cross the cell on 7 of its 44 Metal2 tracks (11 of 48 before), counted as the tracks whose
-0.2 um wire keeps 0.21 um from every Metal2 shape of the cell. This is the open item
+A router can cross the cell on 6 of its 43 Metal2 tracks (11 of 48 before), counted by
+``python -m skordel.tracks --cell skordel_dicelatch_1`` as the tracks whose 0.2 um wire keeps 0.21 um
+from every Metal2 shape of the cell. This is the open item
 unbuilt:layout:dicelatch_compact in signoff/pending.
 
 What holds the cell wider than 30 sites is this wiring rather than the devices. A floor plan with the
@@ -140,17 +141,17 @@ tracks, which are taken from the drawn cell.
 =====================================  ============  ============  =============================
 figure                                 tt            ss            run
 =====================================  ============  ============  =============================
-D to Q rise, fall (5 fF)               282, 313 ps   448, 499 ps   signoff bench delay_dicelatch
+D to Q rise, fall (5 fF)               279, 310 ps   443, 494 ps   signoff bench delay_dicelatch
 sg13g2_dlhq_1 rise, fall, extracted    207, 182 ps   318, 280 ps   signoff bench delay_dicelatch
-delay ratio to sg13g2_dlhq_1           1.72          1.78          signoff spec, dicelatch_delay_ratio
+delay ratio to sg13g2_dlhq_1           1.71          1.77          signoff spec, dicelatch_delay_ratio
 single-node flips, 48 strikes          0             0             signoff spec, seu_dicelatch
 Q glitches in the same strikes         0             0             signoff spec, seu_dicelatch
 pair critical charge, 50 ps            26.56 fC      20.31 fC      signoff spec, seu_dicelatch
 mixed pair critical charge, 50 ps      13.28 fC      9.77 fC       signoff spec, seu_dicelatch
 least pair drain separation            7.36 um                     signoff spec, pairs_dicelatch
 least mixed pair drain separation      2.03 um                     signoff spec, pairs_dicelatch
-area                                   106.44 um2                  signoff lvs
-Metal2 tracks a router can cross       7 of 44                     the drawn cell
+area                                   104.03 um2                  signoff lvs
+Metal2 tracks a router can cross       6 of 43                     skordel.tracks on the cell
 =====================================  ============  ============  =============================
 
 The first drawing gave 593 and 605 ps at tt in the same bench. The mixed pairs miss the 15 fC that the

@@ -227,7 +227,7 @@ def build():
 
     # output: ck K VSS Q q, ck = !cn and Q = !ck
     k0 = merge_n.right + rules.activ_space
-    items = ["c:0.6", "g", "c:0.6", "g", "c:0.6"]
+    items = ["c", "g", "c:0.6", "g", "c:0.6"]
     out_n = cell.strip("n", k0, NB, OUT_N, items)
     out_p = cell.strip("p", k0, PB, OUT_P, items, contacts=(P_FLOOR, 5))
     for gate in range(2):

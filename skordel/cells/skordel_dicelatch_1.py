@@ -112,6 +112,16 @@ class Layout:
         self.rail_up(p, source)
         return n, p, self.line(n, 1 - source, p, 1 - source)
 
+    def d_tap(self, strip):
+        """D onto a PMOS gate above its strip, through a Via1 to the D riser on Metal2."""
+        x = strip.gate_x(0)
+        y = round(strip.top + rules.polycont_activ_space + HALF_CONT, 3)
+        self.poly(strip.gates[0][0], strip.top, strip.gates[0][1], y)
+        self.cell.poly_contact(x, y, pad="v")
+        self.cell.via1(x, y, alone=True)
+        self.m2v(x, M2["D"], y, pin="D")
+        return x
+
     def ring(self, strip):
         left = strip.left - GAP - WALL
         right = strip.right + GAP + WALL
@@ -165,12 +175,7 @@ def build():
     bridge = 2.0
     g1, g2 = w4_n.gates[0][0], dm_n.gates[0][1]
     lay.poly(g1, bridge - rules.poly_width / 2, g2, bridge + rules.poly_width / 2)
-    gate = dm_p.gate_x(0)
-    d_contact = round(dm_p.top + rules.polycont_activ_space + HALF_CONT, 3)
-    lay.poly(dm_p.gates[0][0], dm_p.top, dm_p.gates[0][1], d_contact)
-    cell.poly_contact(gate, d_contact, pad="v")
-    via(gate, d_contact, alone=True)
-    lay.m2v(gate, M2["D"], d_contact, pin="D")
+    lay.d_tap(dm_p)
 
     x = dm_n.right + rules.activ_space
     w3_n, w3_p, w3_x = lay.stage(x, (DRIVE_N, DRIVE_P), ["c", "g", "c:0.45"], 0, n_contacts={0: N_LOW},
@@ -191,17 +196,12 @@ def build():
     lay.m2h(M2["x1"], left_ring.region_x(1), x2_p.gate_x(0))
     lay.m2h(M2["LOAD"], load_via, right_ring.gate_x(3), pin="LOAD")
 
-    # right section: W2 (D), C-element, keeper, output
+    # right section: W2 (D), C-element, ck and output
     r0 = right_ring.right + GAP + WALL + GAP
     w2_n, w2_p, w2_x = lay.stage(r0, (DRIVE_N, DRIVE_P), ["c", "g", "c:0.45"], 1, n_contacts={1: N_LOW},
                                  p_contacts=(P_FLOOR, 3.45))
     lay.m1h(WIRE_N, right_ring.region_x(4), w2_x)
-    gate = w2_p.gate_x(0)
-    d_end = round(w2_p.top + rules.polycont_activ_space + HALF_CONT, 3)
-    lay.poly(w2_p.gates[0][0], w2_p.top, w2_p.gates[0][1], d_end)
-    cell.poly_contact(gate, d_end, pad="v")
-    via(gate, d_end, alone=True)
-    lay.m2v(gate, M2["D"], d_end, pin="D")
+    gate = lay.d_tap(w2_p)
     lay.m2h(M2["D"], d_via, gate, pin="D")
 
     # C-element: VSS x4 n x2 cn

@@ -1,9 +1,9 @@
 import argparse
-import os
 import sys
 import time
 
 from . import KIT, Bench, BenchError, report
+from ..bench import environment as signoff_environment, times
 
 
 def main(argv=None):
@@ -14,10 +14,8 @@ def main(argv=None):
     parser.add_argument("--kit-netlist", required=True)
     args = parser.parse_args(argv)
     start = time.time()
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "VDD", "DIR", "CORNER")}
-    except KeyError as missing:
-        print(f"delay: {missing.args[0]} is not set; the bench runs inside signoff", file=sys.stderr)
+    environment = signoff_environment("delay", ("HEADER", "NETLIST", "VDD", "DIR", "CORNER"))
+    if environment is None:
         return 2
     try:
         bench = Bench(environment["HEADER"], environment["NETLIST"], args.kit_netlist, environment["VDD"],
@@ -27,8 +25,7 @@ def main(argv=None):
         print(f"delay: {problem}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    children = os.times()
-    print(f"# {time.time() - start:.1f} s wall, {children.children_user + children.children_system:.1f} s in ngspice")
+    print(times(start))
     return 0
 
 

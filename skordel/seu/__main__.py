@@ -1,9 +1,9 @@
 import argparse
-import os
 import sys
 import time
 
 from . import Bench, BenchError, report
+from ..bench import environment as signoff_environment, times
 from ..storage import storage
 
 
@@ -12,11 +12,9 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
-    start, cpu = time.time(), time.process_time()
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "VDD", "DIR")}
-    except KeyError as missing:
-        print(f"seu: {missing.args[0]} is not set; the bench runs inside signoff", file=sys.stderr)
+    start = time.time()
+    environment = signoff_environment("seu", ("HEADER", "NETLIST", "VDD", "DIR"))
+    if environment is None:
         return 2
     try:
         bench = Bench(storage(args.cell), environment["HEADER"], environment["NETLIST"], environment["VDD"],
@@ -26,8 +24,7 @@ def main(argv=None):
         print(f"seu: {problem}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    children = os.times()
-    print(f"# {time.time() - start:.1f} s wall, {children.children_user + children.children_system:.1f} s in ngspice")
+    print(times(start))
     return 0
 
 

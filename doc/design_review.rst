@@ -316,8 +316,8 @@ from every MOS to its tie. W1 was fixed by the 36-site drawing.
      - high
      - each ring now holds both of its nodes' pass devices, in strips of their own beside the storage
        strip (w, T, x, then x, MN, VSS, MN, x, then x, T, w), which costs 5 sites
-     - the layout document's section table; no check yet measures which ring holds a drain, open as
-       unbuilt:check:pair_rings
+     - spec row dicelatch_pair_rings (the pair check's guard ring count) at every signoff run, and the
+       fault pair_drains_together_rings
    * - W2
      - the driver nodes w2 and w4 stand outside the rings and act as extra nodes: 48 to 52 fC on w4 and
        x2 together flips the latch at tt and ss with 50 ps (68 to 72 fC at ss with 200 ps); w2 with w4

@@ -113,7 +113,9 @@ after it (MN1 with MP2, MN3 with MP4) stand 1.91 um apart over one ring. They ar
 separation: such a pair pushes the two nodes apart against the loop, and a reviewer's strikes found no
 flip at 64 fC with 50 ps or 500 fC with 200 ps at tt and ss (design review X5).
 
-The pair check measures the diffusions of the storage nets only. The driver drains reach a storage
+The pair check also finds each guard ring as a hole in the substrate tie Activ, which the VSS tie stripe
+closes below, and counts the pairs whose NMOS drains do not sit in separate rings (row dicelatch_pair_rings,
+at most 0). It measures the diffusions of the storage nets only. The driver drains reach a storage
 node only through an off pass device, so they are left out: w2 and w4 stand 5.97 um apart and w4 6.48 um
 from x2, and a reviewer's strikes needed 51.5 to 53.9 fC on w4 with x2 and 238 to 252 fC on w2 with w4
 at tt, against 26.95 fC for x2 with x4 (design review Y1). NW1 and NW3 stand outside the rings at the
@@ -216,6 +218,7 @@ pair critical charge, 50 ps            26.95 fC      20.31 fC      signoff spec,
 mixed pair critical charge, 50 ps      12.89 fC      9.77 fC       signoff spec, seu_dicelatch
 least pair drain separation            6.99 um                     signoff spec, pairs_dicelatch
 least mixed pair drain separation      9.49 um                     signoff spec, pairs_dicelatch
+pairs not in separate guard rings      0                           signoff spec, dicelatch_pair_rings
 area                                   87.09 um2                   signoff lvs
 Metal2 tracks a router can cross       21 of 36                    skordel.tracks on the cell
 =====================================  ============  ============  =============================

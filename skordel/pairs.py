@@ -40,6 +40,12 @@ class Pair:
     second: str
     spacing: dict       # kind: least distance in um, None where a node has no drain of that kind
     shared_well: bool
+    rings: tuple = ((), ())   # guard rings of each node's NMOS drains, None for a drain in no ring
+
+    @property
+    def shared_ring(self):
+        ours, theirs = self.rings
+        return None in ours or None in theirs or bool(set(ours) & set(theirs))
 
 
 @dataclass
@@ -61,6 +67,10 @@ class Result:
     @property
     def pmos_pairs_sharing_well(self):
         return sum(pair.shared_well for pair in self.pairs)
+
+    @property
+    def nmos_pairs_sharing_ring(self):
+        return sum(pair.shared_ring for pair in self.pairs)
 
 
 # layout
@@ -279,6 +289,25 @@ def gates_touched(polygon, gates):
                if box.touches(gate_box) and not (edges & kdb.Region(gate).edges()).is_empty())
 
 
+def guard_rings(shapes):
+    """Inside of each guard ring: a hole in the substrate tie Activ, which the VSS tie stripe closes below."""
+    ties = ((shapes["Activ"] & shapes["pSD"]) - shapes["NWell"]).merged()
+    rings = []
+    for polygon in ties.each():
+        for hole in range(polygon.holes()):
+            rings.append(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole)))))
+    return rings
+
+
+def ring_of(polygon, rings):
+    """Index of the ring whose inside holds the whole polygon, or None."""
+    piece = kdb.Region(polygon)
+    for index, ring in enumerate(rings):
+        if (piece - ring).is_empty():
+            return index
+    return None
+
+
 def place(polygon, dbu):
     box = polygon.bbox()
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
@@ -382,11 +411,15 @@ def check(cell, gds, schematic, netlist=None):
                     problems.append(f"{node}: {count} {kind} source/drain terminals in the layout, "
                                     f"{wanted} in the {source}")
 
-    # pair spacing
+    # pair spacing, and the guard rings that hold the NMOS drains
+    rings = guard_rings(shapes)
     pairs = []
     for first, second in described.pairs:
         if first not in found or second not in found:
             continue
+        held = tuple(tuple(sorted({ring_of(drain.polygon, rings) for drain in drawn
+                                   if drain.node == node and drain.kind == "NMOS"}, key=str))
+                     for node in (first, second))
         spacing, shared = {}, False
         for kind in KINDS:
             ours = [drain for drain in drawn if drain.node == first and drain.kind == kind]
@@ -397,7 +430,7 @@ def check(cell, gds, schematic, netlist=None):
                 shared = any(a.wells & b.wells for a in ours for b in theirs)
         if all(value is None for value in spacing.values()):
             problems.append(f"{first} and {second}: no drains of one kind on both nodes to measure")
-        pairs.append(Pair(first, second, spacing, shared))
+        pairs.append(Pair(first, second, spacing, shared, held))
 
     # an NMOS drain at 1 beside the PMOS drain of the node at 0 that it flips with
     mixed = []
@@ -429,13 +462,17 @@ def report(result):
         spacing = ", ".join(f"{kind} {'none' if value is None else f'{value:.3f} um'}"
                             for kind, value in pair.spacing.items())
         well = ", PMOS drains in one NWell" if pair.shared_well else ""
-        lines.append(f"# {pair.first} {pair.second}: {spacing}{well}")
+        ring = ", NMOS drains not in separate guard rings" if pair.shared_ring else ""
+        held = "; ".join(f"{node} in {' '.join('none' if ring is None else f'ring {ring}' for ring in found)}"
+                         for node, found in zip((pair.first, pair.second), pair.rings))
+        lines.append(f"# {pair.first} {pair.second}: {spacing}{well}{ring} ({held})")
     for nmos_node, pmos_node, value in result.mixed or []:
         lines.append(f"# {nmos_node} NMOS {pmos_node} PMOS: {value:.3f} um")
     for nodes in result.wells or []:
         lines.append(f"# one NWell holds the PMOS drains of {' '.join(nodes)}")
     lines.append(f"min_spacing_um = {result.min_spacing:.3f}")
     lines.append(f"pmos_pairs_sharing_well = {result.pmos_pairs_sharing_well}")
+    lines.append(f"nmos_pairs_sharing_ring = {result.nmos_pairs_sharing_ring}")
     if result.mixed:
         lines.append(f"mixed_spacing_um = {result.mixed_spacing:.3f}")
     return "\n".join(lines) + "\n"

@@ -145,7 +145,7 @@ def test_limit_sides(tmp_path, judge, gap, passes):
     status, out, _ = judge(probe(tmp_path / "probe.gds", spacings=(gap, 3.0)))
     assert status == 0
     found = figures(out)
-    assert set(found) == {"min_spacing_um", "pmos_pairs_sharing_well"}
+    assert set(found) == {"min_spacing_um", "pmos_pairs_sharing_well", "nmos_pairs_sharing_ring"}
     assert found["min_spacing_um"] == gap
     assert (found["min_spacing_um"] >= tpl.pair_spacing) == passes
     assert all(line.startswith("#") for line in out.splitlines() if " = " not in line)
@@ -314,6 +314,62 @@ def test_pmos_sharing_well(tmp_path, judge, one_well, sharing):
     assert found["min_spacing_um"] == gap
 
 
+# guard rings
+TIE = 0.3
+RING_TOP = 1.6
+
+
+def ringed(path, rings, outside=(), ties=True):
+    """NMOS of the named nodes inside contacted substrate rings on a tie stripe, and those in outside in none."""
+    sketch = Sketch()
+    width = 2 * SIDE + GATE
+    x = 0.0
+    for nodes in rings:
+        left = x
+        inner = left + TIE + 0.3
+        for node in nodes:
+            sketch.transistor(node, inner, 0.5)
+            inner += width + 0.3
+        right = inner + TIE
+        if ties:
+            for box in ((left, 0.0, left + TIE, RING_TOP), (right - TIE, 0.0, right, RING_TOP),
+                        (left, RING_TOP - TIE, right, RING_TOP)):
+                sketch.box("Activ", *box)
+                sketch.box("pSD", *box)
+        x = right + 1.0
+    for node in outside:
+        sketch.transistor(node, x, 0.5)
+        x += width + 1.0
+    if ties:
+        sketch.box("Activ", 0.0, -TIE, x, 0.0)
+        sketch.box("pSD", 0.0, -TIE, x, 0.0)
+        sketch.contact(x / 2, -TIE / 2, "VSS")
+    return sketch.write(path)
+
+
+@pytest.mark.parametrize("rings, outside, sharing", [
+    ((("x1", "x2"), ("x3", "x4")), (), 0),
+    ((("x1", "x4"), ("x2", "x3")), (), 0),
+    ((("x1", "x2", "x4"), ("x3",)), (), 1),
+    ((("x3",), ("x1", "x2", "x4")), (), 1),
+    ((("x1", "x3"), ("x2", "x4")), (), 2),
+    ((("x2",), ("x3", "x4")), ("x1",), 1),
+])
+def test_nmos_sharing_ring(tmp_path, judge, rings, outside, sharing):
+    status, out, err = judge(ringed(tmp_path / "rings.gds", rings, outside))
+    assert status == 0, err
+    assert figures(out)["nmos_pairs_sharing_ring"] == sharing
+    marked = [line for line in out.splitlines() if "not in separate guard rings" in line]
+    assert len(marked) == sharing
+
+
+def test_no_ties_no_rings(tmp_path, judge):
+    status, out, err = judge(ringed(tmp_path / "bare.gds", (("x1", "x2"), ("x3", "x4")), ties=False))
+    assert status == 0, err
+    assert figures(out)["nmos_pairs_sharing_ring"] == 2
+    assert "x1 in none" in out
+
+
 # the real latch
 @pytest.fixture(scope="module")
 def dice_gds(tmp_path_factory):
@@ -327,6 +383,7 @@ def test_dicelatch_passes(dice_gds, judge):
     status, out, err = judge(dice_gds, ROOT / "cells" / DICE / f"{DICE}.spice", cell=DICE)
     assert status == 0, err
     assert figures(out)["min_spacing_um"] >= tpl.pair_spacing
+    assert figures(out)["nmos_pairs_sharing_ring"] == 0
 
 
 def test_command_line(dice_gds, tmp_path):

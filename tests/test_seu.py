@@ -406,11 +406,11 @@ def test_study_layouts_not_built():
     """A layout without a GDS is shown as not built, never as a zero."""
     from skordel.seu import study
     figures = {"pair_qcrit_fc": 25.78, "mixed_qcrit_fc": 12.5}
-    found = {"area": 74.995, "nmos": 4.52, "pmos": 8.28, "mixed": 7.555, "sharing": 2, "tt": figures, "ss": figures}
+    found = {"area": 74.995, "nmos": 4.52, "pmos": 8.28, "mixed": 7.555, "sharing": 2, "rings": 1, "tt": figures, "ss": figures}
     table = study.layout_table({"skordel_dicelatch_1": found, "skordel_dicelatchiso_1": None,
                                 "skordel_dicelatch2_1": None})
     rows = table.split("   * - ")[3:]
-    assert len(rows) == 9
+    assert len(rows) == 10
     for row in rows:
         values = [value.strip() for value in row.split("     - ")[1:]]
         assert values[1:] == [study.NOT_BUILT, study.NOT_BUILT]

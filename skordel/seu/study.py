@@ -76,6 +76,7 @@ def drawn(cell, folder):
         "pmos": least(pair.spacing["PMOS"] for pair in result.pairs),
         "mixed": result.mixed_spacing,
         "sharing": result.pmos_pairs_sharing_well,
+        "rings": result.nmos_pairs_sharing_ring,
         "comments": [line for line in pairs.report(result).splitlines() if line.startswith("#")],
     }
     for corner, (vdd, _) in CORNERS.items():
@@ -104,6 +105,7 @@ def layout_table(layouts):
                ("least PMOS drain separation, named pairs", distance("pmos")),
                ("least NMOS to PMOS drain separation, mixed pairs", distance("mixed")),
                ("named pairs with both PMOS drains in one NWell", lambda found: str(found["sharing"])),
+               ("named pairs whose NMOS drains share a guard ring", lambda found: str(found["rings"])),
                ("pair critical charge, tt", charge("pair_qcrit_fc", "tt")),
                ("pair critical charge, ss", charge("pair_qcrit_fc", "ss")),
                ("mixed pair critical charge, tt", charge("mixed_qcrit_fc", "tt")),

@@ -1,0 +1,102 @@
+"""Characterisation of the library on the netlists that signoff extract writes, one corner at a time."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..delay import subckt
+from ..seu import BenchError
+from ..storage import CELLS as STORAGE
+from .grid import Grid
+from .latch import Arcs, Corner, LatchCell, deck, leakage
+from .spice import CharacteriseError, Session, header
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 25, "skordel_typ_1p20V_25C", 1.0),
+    "ss": Corner("ss", "ss", 1.08, 125, "skordel_slow_1p08V_125C", 1.8),
+}
+LATCH_JOBS = [("constraints", ("rise",)), ("constraints", ("fall",)), ("data_to_output", ()),
+              ("enable_to_output", ()), ("data_pin", ()), ("enable_pin", ())]
+
+
+@dataclass
+class Result:
+    cell: str
+    kind: str                               # latch, or physical for tap and fill
+    area: float = 0.0
+    latch: LatchCell = None
+    bits: list = field(default_factory=list)  # {job: figures} of each bit
+    leakage: list = field(default_factory=list)
+    runs: int = 0
+    seconds: float = 0.0                    # ngspice CPU time of the cell's sessions
+
+
+def latch_cell(name, netlist):
+    described = STORAGE.get(name)
+    if described is None:
+        raise CharacteriseError(f"{name} is no latch that the characteriser knows")
+    try:
+        ports, _ = subckt(netlist, name)
+    except BenchError as problem:
+        raise CharacteriseError(str(problem)) from None
+    return LatchCell(name, described.strobe, tuple((bit.data, bit.output) for bit in described.bits), ports)
+
+
+class Runner:
+    def __init__(self, corner, folder, jobs=None, grid=None):
+        self.corner = CORNERS[corner]
+        self.folder = Path(folder) / corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = header(self.folder, corner, self.corner.process, self.corner.vdd, self.corner.temp)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.grid = grid or Grid()
+        self.sessions = []
+
+    def opener(self, cell, netlist, place):
+        """A function that opens a session for an arc in a folder of its own."""
+        def open_session(arc):
+            session = Session(self.folder / cell.name / place / arc, arc,
+                              deck(cell, Path(netlist).resolve(), self.header.resolve(), self.corner, arc),
+                              self.header)
+            self.sessions.append(session)
+            return session
+        return open_session
+
+    def latch(self, name, netlist, area):
+        cell = latch_cell(name, netlist)
+        result = Result(name, "latch", area, cell)
+        work = []
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for index in range(len(cell.bits)):
+                arcs = Arcs(cell, index, self.corner, self.grid, self.opener(cell, netlist, f"bit{index}"))
+                work.append({f"{job}{'_' + '_'.join(args) if args else ''}": pool.submit(getattr(arcs, job), *args)
+                             for job, args in LATCH_JOBS})
+            leak = pool.submit(leakage, cell, self.corner, self.opener(cell, netlist, "cell"))
+            result.bits = [{name: job.result() for name, job in jobs.items()} for jobs in work]
+            result.leakage = leak.result()
+        return result
+
+
+def cpu_seconds():
+    children = os.times()
+    return children.children_user + children.children_system
+
+
+def characterise(cells, corner, folder, areas, netlists, jobs=None):
+    """Result of each cell at one corner, with the ngspice runs and CPU seconds it took."""
+    runner = Runner(corner, folder, jobs)
+    results = []
+    for name in cells:
+        started, runs = cpu_seconds(), len(runner.sessions)
+        if name in STORAGE:
+            result = runner.latch(name, netlists[name], areas[name])
+        else:
+            result = Result(name, "physical", areas[name])
+        result.runs = sum(session.runs for session in runner.sessions[runs:])
+        result.seconds = cpu_seconds() - started
+        results.append(result)
+    return results
+
+
+__all__ = ["CORNERS", "CharacteriseError", "Result", "characterise"]

@@ -13,12 +13,15 @@ LAYOUT_SOURCES := $(wildcard skordel/*.py skordel/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/skordel_site.lef
 
+LIBERTY := build/lib/skordel_typ_1p20V_25C.lib build/lib/skordel_slow_1p08V_125C.lib
+MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+
 TIMED = /usr/bin/time -f "step $@: %e s wall, %U s user, %S s system"
 
-.PHONY: all venv gds lef extract views sampler pinaccess pins test pytest signoff study clean
+.PHONY: all venv gds lef extract liberty views sampler pinaccess pins test pytest signoff study comparison clean
 .DELETE_ON_ERROR:
 
-all: lef extract sampler
+all: lef extract sampler liberty
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -45,6 +48,15 @@ build/extracted/.done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spic
 	$(TIMED) signoff extract signoff/skordel.toml $(CELLS) sg13g2_dlhq_1
 	touch $@
 
+# Liberty of each corner from our own ngspice runs on the extracted netlists; the two corners share the cores
+liberty: $(LIBERTY)
+build/lib/skordel_typ_1p20V_25C.lib: build/extracted/.done $(wildcard skordel/characterise/*.py)
+	mkdir -p build/lib
+	$(TIMED) $(PY) -m skordel.characterise --corner tt --out $@ $(CELLS)
+build/lib/skordel_slow_1p08V_125C.lib: build/extracted/.done $(wildcard skordel/characterise/*.py)
+	mkdir -p build/lib
+	$(TIMED) $(PY) -m skordel.characterise --corner ss --out $@ $(CELLS)
+
 # routed block of every row cell
 sampler: build/sampler/6_final.gds
 build/platform/platform.tcl: flow/platform.py skordel/template.py $(wildcard lef/*.lef) $(VENV)/.done
@@ -60,9 +72,11 @@ build/sampler/6_final.gds: build/sampler/6_final.odb flow/merge_gds.py $(GDS)
 pinaccess: build/sampler/6_final.odb $(VENV)/.done
 	$(TIMED) $(PY) -m skordel.pinaccess build/sampler/access_points.txt --odb build/sampler/6_final.odb --out reports/pin_access.txt
 
-# committed views from the build
-views: lef
+# committed views from the build; the models' specify blocks follow the typical Liberty
+views: lef liberty
 	cp build/lef/*.lef lef/
+	cp $(LIBERTY) lib/
+	$(PY) -m skordel.views.specify --liberty lib/skordel_typ_1p20V_25C.lib $(MODELS)
 
 # Every configuration is run whole, cells first; the first failure stops the test.
 test: pytest pins signoff
@@ -85,6 +99,10 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  /usr/bin/time -f "step signoff $$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; \
 	done
+
+# our latches beside the kit's, from the committed Liberty, written to doc/kit_comparison.rst
+comparison: $(VENV)/.done
+	$(PY) -m skordel.characterise.compare --out doc/kit_comparison.rst
 
 clean:
 	rm -rf build

@@ -410,8 +410,11 @@ def leakage(cell, corner, sessions):
                 points += [(at, level * vdd), (at + EDGE, wanted * vdd)]
                 level = wanted
         waves[source(pin)] = points
+    # every source that a state holds high gives leakage: the supply, and D through gate and junction leakage
     measures = [f"meas tran leak{index} avg i(vvdd) from={begin:.6g} to={end:.6g}"
                 for index, (_, begin, end) in enumerate(windows)]
+    measures += [f"meas tran leak{index}_{position} avg i({source(pin)}) from={begin:.6g} to={end:.6g}"
+                 for index, (_, begin, end) in enumerate(windows) for position, pin in enumerate(cell.inputs)]
     measures += [f"meas tran out{index}_{position} find v({node(output)}) at={end:.6g}"
                  for index, (_, _, end) in enumerate(windows) for position, output in enumerate(cell.outputs)]
     with sessions("leakage") as session:
@@ -422,8 +425,11 @@ def leakage(cell, corner, sessions):
             value = values[f"out{index}_{position}"]
             if value is None or abs(value - level * vdd) > SETTLED * vdd:
                 raise CharacteriseError(f"{cell.name} did not reach {when(cell, state)} in the leakage run")
-        current = values[f"leak{index}"]
-        if current is None:
+        enable, data, _ = state
+        levels = dict(zip(cell.inputs, [enable, *data]))
+        currents = [values[f"leak{index}"], *(values[f"leak{index}_{position}"] for position in range(len(levels)))]
+        if None in currents:
             raise CharacteriseError(f"{cell.name}: no leakage for {when(cell, state)}")
-        found.append((when(cell, state), -current * vdd * 1e12))
+        power = -currents[0] * vdd - sum(current * levels[pin] * vdd for pin, current in zip(cell.inputs, currents[1:]))
+        found.append((when(cell, state), power * 1e12))
     return found

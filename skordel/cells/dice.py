@@ -26,6 +26,14 @@ D_LANE = (4.69, 4.82)    # GatPoly from ntap Activ and from the PMOS end caps
 # Metal1 lanes over the rings and between the sections; gate contacts over a ring start at 2.18
 LANE = {0: 1.44, 1: 1.815, 2: 2.18, 3: 2.545, 4: 2.91}
 NET_LANE = {"LOAD": 1, "x4": 2, "x2": 3, "x1": 4, "x3": 4, "cn": 4}
+# Where other nets cross a ring, the PMOS take one contact each in a row near their top, which frees two more
+# lanes under them; a lane there takes Via1 landings only, since a poly contact keeps 0.14 um from the PMOS.
+ROW = 4.14
+ROW_CONTACTS = (3.95, P_TOP)
+ROW_PAD = (3.96, 4.32)   # Metal1 of a drain contact with a Via1 on it, for the least area
+ROW_LANE = {**LANE, 5: 3.275, 6: 3.64}
+# GatPoly across a ring, above its top wall, where only the storage PMOS gates come down from above
+RING_LINE = (2.03, 2.16)
 
 WALL = tpl.tap_width
 GAP = rules.activ_space
@@ -113,6 +121,28 @@ class Layout:
     def stub_via(self, track, y):
         self.cell.via1(track, y, pad1="h")
 
+    def row_via(self, column, track):
+        """Via1 on a PMOS contact of the row, on a track at or beside its column."""
+        reach = rules.via1 / 2 + rules.via1_metal1_enclosure[1]
+        self.cell.rect("Metal1", min(column - HALF_CONT, track - reach), ROW_PAD[0],
+                       max(column + HALF_CONT, track + reach), ROW_PAD[1])
+        self.cell.via1(track, ROW, pad1="h")
+
+    def jog(self, track, y1, y2):
+        """Metal2 on a track from one lane to another, with a Via1 on each."""
+        self.stub_via(track, y1)
+        self.stub_via(track, y2)
+        self.cell.vline("Metal2", track, y1, y2)
+
+    def ring_line(self, x1, x2):
+        self.poly(x1, RING_LINE[0], x2, RING_LINE[1])
+
+    def wall_contact(self, x, y):
+        """GatPoly from a ring line up to a contact at height y, above a ring wall, where no diffusion lies."""
+        half = rules.poly_width / 2
+        self.poly(x - half, RING_LINE[0], x + half, y)
+        self.cell.poly_contact(x, y)
+
     def rails(self, n, p, n_sources, p_sources):
         for region in n_sources:
             self.m1v(n.region_x(region), 0, n.bottom + 0.3)
@@ -143,6 +173,11 @@ def nstrip(cell, x, items, width=STORE_N, contacts=None):
 
 def pstrip(cell, x, widths, items):
     return cell.strip("p", x, None, list(widths), items, contacts=(P_CONT, P_TOP), top=P_TOP)
+
+
+def row_pstrip(cell, x, widths, items):
+    """PMOS strip with one contact a source or drain, in the row."""
+    return cell.strip("p", x, None, list(widths), items, contacts=ROW_CONTACTS, top=P_TOP)
 
 
 @dataclass

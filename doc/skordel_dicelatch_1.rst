@@ -180,8 +180,8 @@ leave the ring upward, and the four Metal1 lanes do not suffice for that.
 The other two layouts
 ---------------------
 
-skordel_dicelatchiso_1 and skordel_dicelatch2_1 are to be drawn from this schematic with the pieces of
-this generator (skordel/cells/dice.py). Neither is drawn yet; what each must solve, worked out on paper:
+skordel_dicelatchiso_1 and skordel_dicelatch2_1 take this schematic and the pieces of this generator
+(skordel/cells/dice.py). What each must solve, worked out on paper:
 
 * Isolated wells. Each well ends at or below 4.03 um and keeps 0.62 um from the side edges, so every PMOS
   lies between 2.83 and 3.72 um (0.89 um). The 1.2, 1.12 and 1.5 um PMOS fold into two fingers, which
@@ -194,9 +194,9 @@ this generator (skordel/cells/dice.py). Neither is drawn yet; what each must sol
 * Interleaved slice. With the other bit's devices between the two halves of each pair, some section of
   the slice holds one bit's ring under the other bit's crossings: LOAD, that bit's x1, x2 and x4, and the
   other bit's x2 and x4, six Metal1 nets against the four lanes this template leaves over a ring beside
-  the GatPoly line of D. The slice needs either more lanes (PMOS folded to free a fifth) or fewer
-  crossings (rings shared between the bits, for example bit 0's MN1 and MN4 with bit 1's MN2 and MN3 in
-  one ring, which keeps every pair of one bit in separate rings).
+  the GatPoly line of D. The drawing frees two more lanes by giving the PMOS of the crossed sections one
+  contact each, near their top, and takes the second bit's D across two rings on GatPoly above their top
+  walls (skordel_dicelatch2_1, Wiring).
 
 Results
 -------

@@ -36,26 +36,26 @@ Layout
 
 The cell is 73 sites wide (35.04 um, 176.60 um2). The NMOS row holds, left to right:
 
-===============================  =================  =====  ==============================================
-section                          x (um)             sites  drawn as
-===============================  =================  =====  ==============================================
-A0                               0 to 1.635         3.41   the latch's A
-ring L0                          1.635 to 6.793     10.74  the latch's ring L
-output stage of bit 0            6.793 to 9.710     6.08   the latch's C-element with PW4, K and Q
-space                            9.710 to 10.185    0.99   keeps A1 and ring L1 on the latch's tracks
-A1                               10.185 to 11.715   3.19   A, with dn and w1 on Metal2
-ring L1                          11.715 to 16.815   10.63  ring L, with the lanes changed
-space, PW4 of bit 1, PW2 of      16.815 to 17.735   1.92   one PMOS strip, w4 PW4 VDD PW2 w2
-bit 0 above it
-ring R0                          17.735 to 22.835   10.63  ring R, with bit 1's nets over it
-B0                               22.835 to 24.365   3.19   B, with w3 and dm on Metal2
-D1 column                        24.365 to 24.610   0.51   GatPoly from D1's lane up to its line
-output stage of bit 1            24.610 to 27.470   5.96   the latch's C-element without PW4, K and Q
-space, PW2 of bit 1 above it     27.470 to 28.295   1.72   as in the latch
-ring R1                          28.295 to 33.395   10.63  the latch's ring R
-B1                               33.395 to 35.040   3.43   the latch's B
-total                                               73
-===============================  =================  =====  ==============================================
+=====================  =================  =====  ===========================================================
+section                x (um)             sites  drawn as
+=====================  =================  =====  ===========================================================
+A0                     0 to 1.635         3.41   the latch's A
+ring L0                1.635 to 6.793     10.74  the latch's ring L
+output stage, bit 0    6.793 to 9.710     6.08   the latch's C-element with PW4, K and Q
+space                  9.710 to 10.185    0.99   keeps A1 and ring L1 on the latch's tracks
+A1                     10.185 to 11.715   3.19   A, with dn and w1 on Metal2
+ring L1                11.715 to 16.815   10.63  ring L, with the lanes changed
+space                  16.815 to 17.735   1.92   PW4 of bit 1 and PW2 of bit 0 above it in one PMOS strip,
+                                                 w4 PW4 VDD PW2 w2
+ring R0                17.735 to 22.835   10.63  ring R, with bit 1's nets over it
+B0                     22.835 to 24.365   3.19   B, with w3 and dm on Metal2
+D1 column              24.365 to 24.610   0.51   GatPoly from D1's lane up to its line
+output stage, bit 1    24.610 to 27.470   5.96   the latch's C-element without PW4, K and Q
+space                  27.470 to 28.295   1.72   PW2 of bit 1 above it, as in the latch
+ring R1                28.295 to 33.395   10.63  the latch's ring R
+B1                     33.395 to 35.040   3.43   the latch's B
+total                                     73
+=====================  =================  =====  ===========================================================
 
 As in the latch document, each diffusion strip and ring counts half of the 0.21 um gap beside it, or half
 the gap between two of them, and the spaces hold the rest. Bit 0's first part (A0 to its output
@@ -160,8 +160,8 @@ L1 between them. Every named pair stands at least 14.19 um apart against the 2 u
 slice aims at. The least pair critical charge is that of x1 and x3 of either bit while that bit stores 1,
 in each of the four written states. The mixed pairs fall short of 15 fC as the latch's do (9.77 fC at ss
 there), because the slice keeps the latch's widths, and the row stays in signoff/pending. The
-upset bench took 529 s of ngspice a corner, 5.9 times the latch's bench, which is over the share that the
-budget plans for a two-bit cell, and a row in signoff/pending says so.
+upset bench took 529 to 562 s of ngspice a corner in two sign-off runs, about six times the latch's 87 to
+90 s, which is over the share that the budget plans for a two-bit cell, and a row in signoff/pending says so.
 
 Not measured: the delay from D0 and D1 to Q0 and Q1 (no delay bench is configured for the slice), strikes
 on the driver and output stage nodes (as for the latch, unbuilt:bench:driver_node_strikes and

@@ -62,7 +62,8 @@ the gap between two of them, and the spaces hold the rest. Bit 0's first part (A
 stage) and bit 1's last part (its output stage to B1) are the latch's drawing, moved by whole sites, so
 every track stands where it stands in the latch. Each ring holds the devices of the latch's ring: MN1, MN4,
 MT1 and MT4 with W4 in ring L, MN2, MN3, MT2 and MT3 with W2 in ring R. The NMOS drains of x1 and x3 of one
-bit therefore stand in separate rings, and so do those of x2 and x4.
+bit therefore stand in separate rings, and so do those of x2 and x4; the pair check counts the pairs of
+either bit that do not (row dicelatch2_pair_rings, at most 0).
 
 Between bit 0's rings L0 and R0 stand its own output stage, A1 and ring L1 of bit 1. Between bit 1's rings
 L1 and R1 stand ring R0, B0 and bit 1's own output stage. The plan before the drawing put both output stages
@@ -151,6 +152,7 @@ pair critical charge, 50 ps            27.34 fC      20.70 fC      signoff spec,
 mixed pair critical charge, 50 ps      14.06 fC      10.94 fC      signoff spec, seu_dicelatch2
 least pair drain separation            14.19 um                    signoff spec, pairs_dicelatch2
 least mixed pair drain separation      16.61 um                    signoff spec, pairs_dicelatch2
+pairs not in separate guard rings      0                           signoff spec, dicelatch2_pair_rings
 area                                   176.60 um2                  signoff lvs
 Metal2 tracks a router can cross       34 of 73                    skordel.tracks on the cell
 =====================================  ============  ============  ==============================
@@ -165,5 +167,4 @@ upset bench took 529 to 562 s of ngspice a corner in two sign-off runs, about si
 
 Not measured: the delay from D0 and D1 to Q0 and Q1 (no delay bench is configured for the slice), strikes
 on the driver and output stage nodes (as for the latch, unbuilt:bench:driver_node_strikes and
-unbuilt:bench:output_stage_strikes), and strikes on nodes of both bits at once. The ring membership of each
-pair is held by the drawing and not by a check (unbuilt:check:pair_rings).
+unbuilt:bench:output_stage_strikes), and strikes on nodes of both bits at once.

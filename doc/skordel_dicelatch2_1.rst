@@ -162,8 +162,8 @@ L1 between them. Every named pair stands at least 14.19 um apart against the 2 u
 slice aims at. The least pair critical charge is that of x1 and x3 of either bit while that bit stores 1,
 in each of the four written states. The mixed pairs fall short of 15 fC as the latch's do (9.77 fC at ss
 there), because the slice keeps the latch's widths, and the row stays in signoff/pending. The
-upset bench took 529 to 562 s of ngspice a corner in two sign-off runs, about six times the latch's 87 to
-90 s, which is over the share that the budget plans for a two-bit cell, and a row in signoff/pending says so.
+upset bench took 529 to 574 s of ngspice a corner in three sign-off runs, about six times the latch's 87 to
+95 s, which is over the share that the budget plans for a two-bit cell, and a row in signoff/pending says so.
 
 Not measured: the delay from D0 and D1 to Q0 and Q1 (no delay bench is configured for the slice), strikes
 on the driver and output stage nodes (as for the latch, unbuilt:bench:driver_node_strikes and

@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-CELLS := skordel_dicelatch_1 skordel_tap_1 skordel_fill_1
+CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_tap_1 skordel_fill_1
 CONFIGS := signoff/skordel.toml
 
 LAYOUT_SOURCES := $(wildcard skordel/*.py skordel/layout/*.py)

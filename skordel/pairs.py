@@ -19,6 +19,7 @@ CONDUCTORS = ("diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 CUTS = {"Cont": ("diffusion", "GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2")}
 DEVICES = {"sg13_lv_nmos": "NMOS", "sg13_lv_pmos": "PMOS"}
 KINDS = ("NMOS", "PMOS")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class PairError(Exception):
@@ -30,7 +31,7 @@ class Drain:
     node: str
     kind: str
     polygon: kdb.Polygon
-    gates: int
+    width: int          # nm of gate edge beside it
     wells: frozenset
 
 
@@ -134,6 +135,17 @@ def logical_lines(text):
     return lines
 
 
+def length(value, where):
+    """A SPICE length such as 0.74u or 7.4e-7, in whole nanometres."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?m?", value.lower())
+    if not match:
+        raise PairError(f"{where}: cannot read {value!r} as a length")
+    number = float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
+    if not math.isfinite(number) or number <= 0:
+        raise PairError(f"{where}: {value!r} is no width")
+    return round(number * 1e9)
+
+
 def multiplier(value, where):
     try:
         number = float(value)
@@ -196,7 +208,8 @@ def merge(found, name, definition, where):
 
 
 def terminals(schematic, cell):
-    """{net: {kind: count}} of the sources and drains of the cell's lv MOS devices, through its subcircuits.
+    """{net: {kind: width}} of the cell's lv MOS devices, through its subcircuits: the gate width in nm beside
+    each net's sources and drains, so that a device folded into parallel fingers adds up to its schematic width.
 
     A net inside an instance is named as signoff extract flattens it: x1 of instance xb0 becomes xb0_x1.
     """
@@ -240,11 +253,15 @@ def expand(known, cell, outside, prefix, times, counts, parents):
             continue
         if len(nodes) != 4:
             raise PairError(f"{where}: {words[0]} has {len(nodes)} terminals, not d g s b")
-        fingers = times * multiplier(settings.get("ng", "1"), where) * multiplier(settings.get("m", "1"), where)
+        if "w" not in settings:
+            raise PairError(f"{where}: {words[0]} has no width")
+        # w is the device's whole width, however many fingers (ng) it is drawn in
+        multiplier(settings.get("ng", "1"), where)
+        width = times * multiplier(settings.get("m", "1"), where) * length(settings["w"], where)
         drain, _, source, _ = nodes
         for name in (drain, source):
             per_kind = counts.setdefault(net(name), dict.fromkeys(KINDS, 0))
-            per_kind[kind] += fingers
+            per_kind[kind] += width
 
 
 # geometry
@@ -271,12 +288,11 @@ def distance(first, second):
     return min(edge_distance(a, b) for a in first.each_edge() for b in second.each_edge())
 
 
-def gates_touched(polygon, gates):
-    """Gates that share an edge with the polygon; a corner alone is no terminal."""
+def gate_edge(polygon, gates):
+    """Length of the polygon's edges that it shares with gates, in database units; a corner alone adds nothing."""
     box = polygon.bbox()
     edges = kdb.Region(polygon).edges()
-    return sum(1 for gate, gate_box in gates
-               if box.touches(gate_box) and not (edges & kdb.Region(gate).edges()).is_empty())
+    return sum((edges & kdb.Region(gate).edges()).length() for gate, gate_box in gates if box.touches(gate_box))
 
 
 def place(polygon, dbu):
@@ -318,7 +334,7 @@ def storage_nets(nets, layout, cell, nodes):
 
 
 def drains(nets, shapes, owner, dbu):
-    """Diffusions of the storage nets, split into N+ and P+, with the gates that each one touches.
+    """Diffusions of the storage nets, split into N+ and P+, with the gate width beside each one.
 
     A piece that touches no gate is kept: a junction on a storage net collects charge like a drain.
     """
@@ -332,7 +348,7 @@ def drains(nets, shapes, owner, dbu):
         whole = kdb.Region(piece)
         for kind, parts in (("PMOS", whole & shapes["pSD"]), ("NMOS", whole - shapes["pSD"])):
             for part in parts.each():
-                touched = gates_touched(part, gates)
+                width = round(gate_edge(part, gates) * dbu * 1000)
                 inside = frozenset(number for number, well in enumerate(wells)
                                    if not (kdb.Region(part) & kdb.Region(well)).is_empty())
                 if kind == "PMOS" and not inside:
@@ -340,7 +356,7 @@ def drains(nets, shapes, owner, dbu):
                 elif kind == "NMOS" and inside:
                     problems.append(f"{node}: N+ drain at {place(part, dbu)} lies inside NWell")
                 else:
-                    found.append(Drain(node, kind, part, touched, inside))
+                    found.append(Drain(node, kind, part, width, inside))
     return found, problems
 
 
@@ -370,17 +386,17 @@ def check(cell, gds, schematic, netlist=None):
     drawn, drain_problems = drains(nets, shapes, owner, dbu)
     problems += drain_problems
 
-    # terminal counts
+    # gate width beside each node's diffusion
     for node in described.nodes:
         if node not in found:
             continue
         for kind in KINDS:
-            count = sum(drain.gates for drain in drawn if drain.node == node and drain.kind == kind)
-            for source, counts in expected.items():
-                wanted = counts.get(node.lower(), {}).get(kind, 0)
-                if count != wanted:
-                    problems.append(f"{node}: {count} {kind} source/drain terminals in the layout, "
-                                    f"{wanted} in the {source}")
+            width = sum(drain.width for drain in drawn if drain.node == node and drain.kind == kind)
+            for source, widths in expected.items():
+                wanted = widths.get(node.lower(), {}).get(kind, 0)
+                if width != wanted:
+                    problems.append(f"{node}: {width / 1000:g} um of {kind} gate beside its sources and drains "
+                                    f"in the layout, {wanted / 1000:g} um in the {source}")
 
     # pair spacing
     pairs = []

@@ -216,7 +216,7 @@ def test_hand_geometry(tmp_path, judge):
 def test_missing_drain_fails(tmp_path, judge):
     status, out, err = judge(probe(tmp_path / "probe.gds"), "probe_jumper.spice")
     assert status == 1
-    assert "x1: 1 NMOS source/drain terminals in the layout, 2 in the schematic" in err
+    assert "x1: 0.5 um of NMOS gate beside its sources and drains in the layout, 1 um in the schematic" in err
     assert "min_spacing_um" not in out
 
 
@@ -228,7 +228,60 @@ def test_extracted_netlist_read(tmp_path, capsys):
 
     assert pairs.main(command + ["--netlist", str(CASES / "probe_jumper.spice")]) == 1
     out, err = capsys.readouterr()
-    assert "x1: 1 NMOS source/drain terminals in the layout, 2 in the extracted netlist" in err
+    assert "x1: 0.5 um of NMOS gate beside its sources and drains in the layout, 1 um in the extracted netlist" \
+        in err
+    assert out == ""
+
+
+# a device folded into parallel fingers
+def folded(path, fingers):
+    """x1 as source | gate | drain | gate | source on one Activ, each finger as wide as given; x2 to x4 as in
+    the probe."""
+    sketch = Sketch()
+    first, second = fingers
+    middle = SIDE + GATE
+    right = 3 * SIDE + 2 * GATE
+    sketch.box("Activ", 0.0, 0.0, middle + SIDE, first)
+    sketch.box("Activ", middle, 0.0, right, second)
+    sketch.box("GatPoly", SIDE, -OVERHANG, middle, first + OVERHANG)
+    sketch.box("GatPoly", middle + SIDE, -OVERHANG, middle + SIDE + GATE, second + OVERHANG)
+    low = min(fingers) / 2
+    sketch.contact(middle + SIDE / 2, low, "x1")
+    sketch.contact(SIDE / 2, low, "VSS")
+    sketch.contact(right - SIDE / 2, low, "VSS")
+    sketch.transistor("x3", right + 2.5, 0.0, drain_left=True)
+    sketch.facing("x2", "x4", 3.0, y=ROW)
+    return sketch.write(path)
+
+
+@pytest.mark.parametrize("fingers, passes", [((0.25, 0.25), True), ((0.245, 0.25), False), ((0.25, 0.255), False)])
+def test_folded_width(tmp_path, judge, fingers, passes):
+    status, out, err = judge(folded(tmp_path / "folded.gds", fingers))
+    assert (status == 0) == passes, err
+    if not passes:
+        assert f"x1: {sum(fingers):g} um of NMOS gate beside its sources and drains in the layout, 0.5 um in the " \
+            "schematic" in err
+
+
+@pytest.mark.parametrize("value, nanometres", [("0.74u", 740), ("7.4e-7", 740), ("740n", 740), ("1.2um", 1200),
+                                               ("0.5", 500000000)])
+def test_length_read(value, nanometres):
+    assert pairs.length(value, "here") == nanometres
+
+
+@pytest.mark.parametrize("value", ["", "u", "0.5x", "-0.5u", "0", "nan"])
+def test_garbled_length_fails(value):
+    with pytest.raises(pairs.PairError):
+        pairs.length(value, "here")
+
+
+def test_width_missing_fails(tmp_path, judge):
+    schematic = tmp_path / "no_width.spice"
+    schematic.write_text((CASES / "probe.spice").read_text().replace("XMN1 x1 g1 VSS VSS sg13_lv_nmos w=0.5u",
+                                                                     "XMN1 x1 g1 VSS VSS sg13_lv_nmos"))
+    status, out, err = judge(probe(tmp_path / "probe.gds"), schematic)
+    assert status == 1
+    assert "XMN1 has no width" in err
     assert out == ""
 
 

@@ -2,11 +2,15 @@
 module sampler (D, LOAD, Q);
   input D, LOAD;
   output Q;
-  wire chain1, chain2, chain3;
+  wire chain1, chain2, chain3, chain4, chain5;
 
   // DICE latches, each Q to the next D
   skordel_dicelatch_1 latch0 (.D(D), .LOAD(LOAD), .Q(chain1));
   skordel_dicelatch_1 latch1 (.D(chain1), .LOAD(LOAD), .Q(chain2));
   skordel_dicelatch_1 latch2 (.D(chain2), .LOAD(LOAD), .Q(chain3));
-  skordel_dicelatch_1 latch3 (.D(chain3), .LOAD(LOAD), .Q(Q));
+  skordel_dicelatch_1 latch3 (.D(chain3), .LOAD(LOAD), .Q(chain4));
+
+  // isolated-well latches, two so that the placer can give them both row orientations
+  skordel_dicelatchiso_1 iso0 (.D(chain4), .LOAD(LOAD), .Q(chain5));
+  skordel_dicelatchiso_1 iso1 (.D(chain5), .LOAD(LOAD), .Q(Q));
 endmodule

@@ -77,7 +77,8 @@ First review
        isolated-well latch
      - medium
      - the isolated-well latch is a stated exception in doc/template.rst
-     - pending (unbuilt:cell:skordel_dicelatchiso_1)
+     - skordel_dicelatchiso_1 drawn with two wells 0.86 um or more from its side edges; signoff's
+       abutment and drc checks, the separate-wells row and the fault tests/faults/iso_wells_joined.patch
    * - R10
      - the upset bench at three fall times and two corners took 19 of 20 sign-off minutes
      - medium

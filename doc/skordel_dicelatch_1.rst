@@ -180,8 +180,8 @@ leave the ring upward, and the four Metal1 lanes do not suffice for that.
 The other two layouts
 ---------------------
 
-skordel_dicelatchiso_1 and skordel_dicelatch2_1 are to be drawn from this schematic with the pieces of
-this generator (skordel/cells/dice.py). Neither is drawn yet; what each must solve, worked out on paper:
+skordel_dicelatchiso_1 and skordel_dicelatch2_1 are drawn from this schematic with the pieces of this
+generator (skordel/cells/dice.py). What each must solve was first worked out on paper:
 
 * Isolated wells. Each well ends at or below 4.03 um and keeps 0.62 um from the side edges, so every PMOS
   lies between 2.83 and 3.72 um (0.89 um). The 1.2, 1.12 and 1.5 um PMOS fold into two fingers, which
@@ -191,6 +191,10 @@ this generator (skordel/cells/dice.py). Neither is drawn yet; what each must sol
   the goal of 77.10 um2.
   Folded storage PMOS end 0.6 um below 3.72 um, so a gate contact at 2.91 um no longer clears them; the
   finger that takes a lane contact can be 0.59 um and its twin 0.61 um, joined over the PMOS on GatPoly.
+  The drawing came to 38 sites: a neighbour's well reaches 0.24 um into the cell, so the wells stand
+  0.86 um from the side edges, and each single-finger driver must end a diffusion, which takes three
+  PMOS strips instead of two (skordel_dicelatchiso_1 document, Layout). The interleaved slice is not
+  drawn yet.
 * Interleaved slice. With the other bit's devices between the two halves of each pair, some section of
   the slice holds one bit's ring under the other bit's crossings: LOAD, that bit's x1, x2 and x4, and the
   other bit's x2 and x4, six Metal1 nets against the four lanes this template leaves over a ring beside

@@ -1,6 +1,7 @@
 """skordel_dicelatchiso_1: DICE latch with MP1 and MP2 in one NWell and MP3 and MP4 in another."""
 
 from .. import template as tpl
+from ..layout import snap_up
 from ..template import rules
 from .dice import (
     D_LANE, GAP, GATE_ROW, JOIN, LANE, Layout, M1_HALF, N_LOW, P_CONT, VIA_REACH, nearest_track, nstrip,
@@ -18,9 +19,13 @@ P_TOP = round(WELL_TOP - tpl.pmos_well_enclosure, 3)
 PSD_TOP = round(P_TOP + rules.psd_pgate_enclosure, 3)
 P_BAR = round(P_TOP + rules.poly_activ_space, 3)       # GatPoly joining two fingers above the diffusion
 CK_ROW = 4.25                                           # contact on the Q inverter's gates above its fingers
-NTAP = (3.08, P_TOP)
+NTAP = (round(P_TOP - 2 * rules.cont - rules.cont_space - 2 * rules.cont_activ_enclosure, 3), P_TOP)
 NTAP_GAP = round(rules.psd_ntap_space + tpl.psd_pmos_enclosure[0], 3)   # ntap Activ to PMOS Activ
 PITCH = tpl.metal2_pitch
+
+# contact of a strip's region k from the strip's left end, every region contacted
+END_CONTACT = round(rules.cont_activ_enclosure + rules.cont / 2, 3)
+REGION_PITCH = round(rules.gate_length + rules.cont + 2 * rules.contact_gate_space, 3)
 
 # finger widths, top-aligned; a finger over a gate contact on the top lane ends 0.14 um above it
 DRIVE = 0.84
@@ -33,6 +38,10 @@ OUT = (0.56, 0.56)
 
 def items(gates):
     return ["c"] + ["g", "c"] * gates
+
+
+def region(index):
+    return round(END_CONTACT + index * REGION_PITCH, 3)
 
 
 def pstrip(cell, left, widths):
@@ -67,7 +76,7 @@ def build():
 
     # left well, first strip: w1 PW1(dn) VDD PDN(D) dn PDN(D) VDD MP1(x4) x1 MP1(x4) VDD MP2(x1) x2 MP2(x1)
     # VDD PW4(D) w4, w4 over ring L's w4 and x2 on a track of its own
-    pa = pstrip(cell, w4_track - 4.23, (DRIVE, *INPUT, *STORE_PAIR, *STORE_LANE, DRIVE))
+    pa = pstrip(cell, w4_track - region(8), (DRIVE, *INPUT, *STORE_PAIR, *STORE_LANE, DRIVE))
     if pa.left - NTAP_GAP - tpl.tap_width - rules.well_ntap_enclosure < WELL_SIDE - 1e-9:
         raise ValueError("no room for the left well's ntap")
     lay.rails(pa, pa, [], [1, 3, 5, 7])
@@ -77,8 +86,6 @@ def build():
     # w1: one column from the join to PW1's drain
     w1_x = pa.region_x(0)
     lay.m1v(w1_x, JOIN, P_CONT + 0.2)
-    lay.cell.rect("Metal1", min(w1_x, a_n.region_x(2)) - M1_HALF, JOIN, max(w1_x, a_n.region_x(2)) + M1_HALF,
-                  JOIN + 0.1)
 
     # dn: NW1's gate runs up and over on GatPoly under PDN to PW1's gate and a contact below PDN's drain
     dn_top = pa.region_x(2)
@@ -129,7 +136,7 @@ def build():
     # left well, second strip: VDD C1(x4) c1 C2(x2) cn C2(x2) c1 C1(x4) VDD K(cn) ck K(cn) VDD Q(ck) Q Q(ck) VDD,
     # with ck and Q on tracks
     pb_left = pa.right + GAP
-    while not (fits(pb_left + 2.70) and fits(pb_left + 3.72)):
+    while not (fits(pb_left + region(5)) and fits(pb_left + region(7))):
         pb_left = round(pb_left + rules.grid, 3)
         if pb_left > pa.right + GAP + PITCH:
             raise ValueError("no place for the C-element and output strip with ck and Q on tracks")
@@ -143,7 +150,7 @@ def build():
         raise ValueError("the C-element's NMOS runs into ring L")
     lay.rails(m_n, m_n, [2], [])
     lay.join_gates(m_n, pb, 0, 2)
-    c2 = lay.gate_contact(pb, 2, lanes[3])
+    lay.gate_contact(pb, 2, lanes[3])
     lay.gate_contact(pb, 1, lanes[3])
     lay.gate_contact(pb, 0, lanes[2])
     # x4 contact shared by C1's two devices, clear of C2's contact on the x2 lane
@@ -152,14 +159,15 @@ def build():
     lay.gate_contact(pb, 3, lanes[2], x=x4_c)
 
     # c1: the two inner regions meet over the cn drain
-    c1_y = 3.88
+    c1_y = snap_up(drain_y() + rules.cont / 2 + rules.cont_metal_enclosure[1] + rules.metal1_space + M1_HALF)
     lay.m1v(pb.region_x(1), P_CONT + 0.2, c1_y)
     lay.m1v(pb.region_x(3), P_CONT + 0.2, c1_y)
     lay.m1h(c1_y, pb.region_x(1), pb.region_x(3))
 
-    # cn: NMOS drain up on a track, PMOS drain down, both to the top lane and on to K's gates
+    # cn: NMOS drain up on a track, PMOS drain down, both to the top lane and on to K's gates; the track lies
+    # beyond a Via1 pad's reach of the NMOS drain, so Metal1 at the join height brings the drain to it
     cn_x = m_n.region_x(0)
-    cn_track = tpl.metal2_track(round((cn_x - tpl.metal2_track(0)) / PITCH + 0.5))
+    cn_track = nearest_track(cn_x, reach=0.24)
     cell.rect("Metal1", cn_x - M1_HALF, JOIN - 0.105, cn_track, JOIN + 0.105)
     cell.via1(cn_track, JOIN, pad1="h")
     cell.vline("Metal2", cn_track, JOIN, lanes[4])
@@ -175,7 +183,7 @@ def build():
     lay.join_gates(k_n, pb, 0, 5)
     lay.join_gates(k_n, pb, 1, 6)
     k_contact = lay.gate_contact(pb, 5, lanes[4])
-    lay.gate_contact(pb, 4, lanes[4], x=pb.gate_x(4) + 0.01)
+    lay.gate_contact(pb, 4, lanes[4], x=pb.gate_x(4) + 0.01)      # Cnt.e from the step before it
     lay.m1h(lanes[4], pb.region_x(2), k_contact)
 
     # ck: drain to drain on a track, and up to a contact on the GatPoly that joins the Q inverter's fingers
@@ -185,12 +193,11 @@ def build():
     cell.vline("Metal2", ck_track, JOIN, drain_y())
     ck_x = pb.region_x(5)
     lay.m1v(ck_x, P_CONT + 0.2, CK_ROW)
-    bar = (CK_ROW - rules.cont / 2 - rules.cont_poly_enclosure, CK_ROW - rules.cont / 2 - rules.cont_poly_enclosure
-           + rules.poly_width)
-    lay.poly(ck_x, bar[0], pb.gates[7][1], bar[1])
+    bar = round(CK_ROW - rules.cont / 2 - rules.cont_poly_enclosure, 3)
+    lay.poly(ck_x, bar, pb.gates[7][1], bar + rules.poly_width)
     for gate in (6, 7):
         x1, x2 = pb.gates[gate]
-        lay.poly(x1, P_TOP, x2, bar[1])
+        lay.poly(x1, P_TOP, x2, bar + rules.poly_width)
     cell.poly_contact(ck_x, CK_ROW, pad="v")
 
     # Q: drain to drain on a track, which is part of the pin, and a bar on the top lane over two tracks
@@ -227,14 +234,12 @@ def build():
         ring_left += PITCH - phase + 0.365
     ring_left = round(ring_left, 3)
     pc_left = round(right_tap + tpl.tap_width + NTAP_GAP, 3)
-    while True:
-        w2_track = nearest_track(ring_left + 1.17, reach=0.24)
-        if pc_left + 0.15 <= w2_track + VIA_REACH + 1e-9:
-            break
+    w2_offset = tpl.tap_width + GAP + region(1)
+    while pc_left + region(0) > nearest_track(ring_left + w2_offset, reach=0.24) + VIA_REACH + 1e-9:
         ring_left = round(ring_left + PITCH, 3)
     right = storage_ring(lay, ring_left, drivers=(True, False))
     w2_track = nearest_track(right.first.region_x(1))
-    pc_left = max(pc_left, round(w2_track - VIA_REACH - 0.15, 3))
+    pc_left = max(pc_left, round(w2_track - VIA_REACH - region(0), 3))
 
     # right well: w2 PW2(D) VDD MP4(x3) x4 MP4(x3) VDD MP3(x2) x3 MP3(x2) VDD PDM(D) dm PDM(D) VDD PW3(dm) w3
     pc = pstrip(cell, pc_left, (DRIVE, *reversed(STORE_LANE), *STORE_PAIR, *INPUT, DRIVE))
@@ -293,11 +298,9 @@ def build():
     lay.join(right.second.region_x(1), b_n.region_x(0))
     w3_x = pc.region_x(8)
     lay.m1v(w3_x, JOIN, P_CONT + 0.2)
-    cell.rect("Metal1", min(w3_x, b_n.region_x(0)) - M1_HALF, JOIN, max(w3_x, b_n.region_x(0)) + M1_HALF,
-              JOIN + 0.1)
     dm_x = b_n.region_x(2)
     lay.m1v(dm_x, b_n.bottom + 0.2, lanes[0])
-    nw3 = lay.gate_contact(b_n, 0, lanes[0], x=b_n.gate_x(0) + 0.1, pad="v")
+    nw3 = lay.gate_contact(b_n, 0, lanes[0], x=b_n.gate_x(0) + 0.1, pad="v")   # clear of w3 and of DM's gate
     lay.m1h(lanes[0], nw3, dm_x)
     lay.d_gate(b_n, 1)
 

@@ -71,11 +71,22 @@ least 0.86 um from the side edges and ends at y = 4.03 um. Both wells start at t
    * - ntap
      - 0.30 x 0.64 um, two contacts
      - NW.e (0.24 um inside the well), pSD.d1 (0.03 um from pSD)
+   * - top well band
+     - y = 4.65 to 5.43 um, 0.24 um past each side edge
+     - the template's well above 4.65 um, NW.b (0.62 um) from our wells
+   * - band tie
+     - 0.30 x 0.30 um, one contact under the VDD rail
+     - NW.b1 (1.80 um between wells on different nets)
 
 Each well has its own contacted ntap at its left end, joined to the VDD rail by a Metal1 column, and
-there is no ntap stripe under the VDD rail. The substrate tie under VSS and the two guard rings are the
-latch's. signoff's abutment check places the cell beside every cell of the library in every flip and
-runs the kit's DRC on the result, so the 0.86 um is checked there as well as in the generator.
+there is no ntap stripe under the VDD rail. The cell still draws the template's well band along its top
+edge, from 4.65 um up, which holds no PMOS. Without it the wells of two neighbours in adjacent rows met
+corner to corner 0.48 um apart wherever the cell sat between them with staggered edges, and signoff's
+abutment check failed NW.b there. One contact under the VDD rail ties the band, because an untied band
+counts as another net and would have to keep 1.80 um (NW.b1) from our wells. The substrate tie under VSS
+and the two guard rings are the latch's. signoff's abutment check places the cell beside every cell of
+the library in every flip and runs the kit's DRC on the result, so the 0.86 um is checked there as well
+as in the generator.
 
 Devices
 -------

@@ -90,7 +90,8 @@ more than 6 um of Activ from a contact (LU.d1).
 The isolated-well latch is the one exception to the frame. Its neighbours' wells reach its side edges and
 the flipped row above reaches 0.39 um below its top edge, while wells closer than 0.62 um merge (NW.b).
 Its two wells therefore stay 0.62 um from its neighbours' wells, which is 0.86 um from its side edges,
-and end at or below y = 4.03 um, each with its own well tie, and it has no well tie under its VDD rail.
+and end at or below y = 4.03 um, each with its own well tie. It keeps the template's well band above
+4.65 um, with one tie under the VDD rail, so that its neighbours' wells stay joined across it.
 The skordel_dicelatchiso_1 document (Wells and ties) gives the drawn figures.
 
 Separation of sensitive pairs

@@ -352,6 +352,16 @@ def build():
         cell.rect("pSD", strips[0].left - tpl.psd_pmos_enclosure[0], tpl.psd_bottom,
                   strips[-1].right + tpl.psd_pmos_enclosure[0], PSD_TOP)
         ntap(lay, tap_x)
+
+    # The template's well band along the top edge, with no PMOS: it joins the wells of the neighbours on both
+    # sides and of the flipped row above, which would otherwise meet corner to corner 0.48 um apart where rows
+    # are staggered. One tie under the rail keeps it on VDD, so that NW.b and not NW.b1 holds it from our wells.
+    cell.rect("NWell", -tpl.well_overhang_side, tpl.height - tpl.well_overhang_top,
+              cell.width + tpl.well_overhang_side, tpl.height + tpl.well_overhang_top)
+    band_tie = tpl.metal2_track(sites // 2)
+    cell.rect("Activ", band_tie - tpl.tap_width / 2, tpl.ntap_bottom, band_tie + tpl.tap_width / 2,
+              tpl.height + tpl.tap_width / 2)
+    cell.contact(band_tie, tpl.height)
     return cell
 
 

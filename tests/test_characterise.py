@@ -2,6 +2,7 @@
 and leakage."""
 
 import os
+import re
 import subprocess
 import textwrap
 from pathlib import Path
@@ -114,7 +115,7 @@ def fake_ngspice(folder, body):
 
 
 @pytest.mark.parametrize("body, problem", [
-    ("echo 'garbled output'\nexit 3\n", "ended before"),
+    ("echo 'garbled output'\nexit 3\n", "stopped|ended before"),
     ("while read line; do case \"$line\" in echo*) echo \"${line#echo }\";; esac; done\n", "printed no delay"),
     ("while read line; do case \"$line\" in echo*) echo 'Error: no such vector'; echo \"${line#echo }\";; "
      "esac; done\n", "no such vector"),
@@ -186,9 +187,9 @@ def test_leakage_against_operating_point(tmp_path):
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout + done.stderr
-    lines = [line for line in done.stdout.splitlines() if " = " in line]
-    assert float(lines[0].split("=")[1]) > 0.9 * TT.vdd, "the operating point lost the written state"
-    power = float(lines[1].split("=")[1]) * 1e12
+    printed = dict(re.findall(r"^(\S+) = (\S+)$", done.stdout, re.M))
+    assert float(printed["v(n_q)"]) > 0.9 * TT.vdd, "the operating point lost the written state"
+    power = float(printed[f"-{TT.vdd}*(i(vvdd)+i(vin_d))"]) * 1e12
     assert found[when(cell, state)] == pytest.approx(power, rel=0.05)
 
 

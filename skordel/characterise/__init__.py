@@ -78,25 +78,25 @@ class Runner:
         return result
 
 
-def cpu_seconds():
-    children = os.times()
-    return children.children_user + children.children_system
-
-
 def characterise(cells, corner, folder, areas, netlists, jobs=None):
-    """Result of each cell at one corner, with the ngspice runs and CPU seconds it took."""
+    """Result of each cell at one corner, and {arc: (runs, ngspice CPU seconds)} over the cells."""
     runner = Runner(corner, folder, jobs)
     results = []
     for name in cells:
-        started, runs = cpu_seconds(), len(runner.sessions)
+        first = len(runner.sessions)
         if name in STORAGE:
             result = runner.latch(name, netlists[name], areas[name])
         else:
             result = Result(name, "physical", areas[name])
-        result.runs = sum(session.runs for session in runner.sessions[runs:])
-        result.seconds = cpu_seconds() - started
+        sessions = runner.sessions[first:]
+        result.runs = sum(session.runs for session in sessions)
+        result.seconds = sum(session.cpu for session in sessions)
         results.append(result)
-    return results
+    arcs = {}
+    for session in runner.sessions:
+        runs, seconds = arcs.get(session.name, (0, 0.0))
+        arcs[session.name] = (runs + session.runs, seconds + session.cpu)
+    return results, arcs
 
 
 __all__ = ["CORNERS", "CharacteriseError", "Result", "characterise"]

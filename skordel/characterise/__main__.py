@@ -28,7 +28,7 @@ def main(argv=None):
     try:
         areas = {cell: area(cell) for cell in args.cells}
         netlists = {cell: Path("build/extracted") / f"{cell}.spice" for cell in args.cells}
-        results = characterise(args.cells, args.corner, args.folder, areas, netlists, args.jobs)
+        results, arcs = characterise(args.cells, args.corner, args.folder, areas, netlists, args.jobs)
         corner = CORNERS[args.corner]
         write(Path(args.out), corner.library, corner, Grid(), results)
     except (CharacteriseError, LefError) as problem:
@@ -36,8 +36,10 @@ def main(argv=None):
         return 1
     for result in results:
         if result.runs:
-            print(f"characterise {args.corner}: {result.cell}: {result.runs} runs, "
+            print(f"characterise {args.corner}: cell {result.cell}: {result.runs} runs, "
                   f"{result.seconds:.1f} s of ngspice CPU")
+    for arc, (runs, seconds) in sorted(arcs.items()):
+        print(f"characterise {args.corner}: arc {arc}: {runs} runs, {seconds:.1f} s of ngspice CPU")
     print(f"characterise {args.corner}: wrote {args.out} in {time.time() - started:.1f} s")
     return 0
 

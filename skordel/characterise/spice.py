@@ -47,6 +47,7 @@ class Session:
         self.log = open(self.folder / f"{name}.log", "w")
         self.count = 0
         self.runs = 0
+        self.cpu = 0.0
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -101,13 +102,17 @@ class Session:
         return {name: values[name] for name in wanted}
 
     def close(self):
-        if self.process.poll() is None:
+        """Ends ngspice and keeps the CPU time it took."""
+        if self.process.returncode is None:
             try:
                 self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
+                self.process.stdin.close()
             except BrokenPipeError:
                 pass
-            self.process.wait()
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+        self.process.stdout.close()
         self.log.close()
 
     def __enter__(self):

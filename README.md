@@ -21,12 +21,13 @@ in signoff/pending until it exists.
 
 On a fresh machine, from the top of the repository:
 
-    make          # builds the library: Python environment, GDS, LEF, extracted netlists, sampler block
+    make          # builds the library: Python environment, GDS, LEF, extracted netlists, Liberty, sampler block
     make test     # runs the project's tests, then signoff on every configuration
 
 `make` creates `.venv` from requirements.txt. Generated views go to build/. `make views` copies the rebuilt
-LEF files into lef/, where they are committed. `make study` rewrites doc/seu_study.rst and `make pinaccess`
-reports/pin_access.txt, and `PYTHONPATH=. .venv/bin/python tools/latch_variants.py` compares the latch's
+LEF and Liberty files into lef/ and lib/, where they are committed, and rewrites the specify blocks of the
+Verilog models from the typical Liberty. `make study` rewrites doc/seu_study.rst, `make comparison`
+doc/kit_comparison.rst and `make pinaccess` reports/pin_access.txt, and `PYTHONPATH=. .venv/bin/python tools/latch_variants.py` compares the latch's
 schematic variants (cells/skordel_dicelatch_1/variants); none of them runs in CI. CI runs `.ci/run`, which
 installs the system packages, prints signoff/pending and calls `make test`.
 
@@ -41,7 +42,7 @@ installs the system packages, prints signoff/pending and calls `make test`.
 | klayout (Python module) | writes and reads GDS for the generators, the LEF writer, the pair check and the sampler merge |
 | IHP SG13G2 PDK under $PDK_ROOT | rules, device models, KLayout DRC and LVS decks |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Magic, Netgen, KLayout, ngspice 45 | run by signoff for extraction, LVS, DRC and simulation; ngspice also by the upset bench |
+| Magic, Netgen, KLayout, ngspice 45 | run by signoff for extraction, LVS, DRC and simulation; ngspice also by the upset bench and the characteriser (skordel/characterise, doc/characterisation.rst) |
 | OpenROAD | places and routes the sampler block (flow/sampler) and reports the router's pin access |
 | pytest | tests of the project's own code |
 

@@ -453,3 +453,51 @@ charges (x2 and x4 29.4 to 30.5 fC at tt).
      - info
      - none
      - the characteriser's pin capacitance, when it is run
+
+Review of the isolated-well latch and the two-bit slice
+-------------------------------------------------------
+
+skordel_dicelatchiso_1, skordel_dicelatch2_1, the new pieces of the generator and the guard ring count of
+the pair check went to a fresh reviewer with the requirements and the change only. The reviewer ran the
+whole sign-off, the pair check on all three latch layouts and its own strikes through the project's upset
+bench. Found without a fault: the mixed pairs that the bench does not strike (an NMOS drain at 1 with the
+PMOS drain at 0 of the node after it, up to 100 fC at tt and ss in both new cells), 1000 fC on one node of
+each bit of the slice at once at 50 and 200 ps in all four written states at tt and ss (64 runs, no flip
+and no Q glitch, on the closest pairs across the bits, 4.11 um NMOS and 6.84 um PMOS), D1's coupling into
+bit 0 (0.51 fF to xb0_x2, a 45 mV dip with a 10 ps D1 edge and no move of Q0), the rings and wells as drawn,
+and every sign-off figure that the two documents quote. It did not strike the driver nodes with D held at
+the stored value, the output stages, unequal pair charges or the isolated wells themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - the tie of the isolated-well latch's top well band was 0.30 x 0.30 um (0.09 um2) against the
+       least Activ area of 0.122 um2 (Act.d), so drc and abutment failed
+     - high
+     - the tie is now 0.48 x 0.30 um (0.144 um2)
+     - signoff checks drc and abutment
+   * - Z2
+     - the guard ring count took any hole in the substrate tie Activ for a ring, contacted or not; with
+       all 42 tie contacts removed the isolated-well latch still counted 0 pairs sharing a ring
+     - low
+     - a tie that holds no contact makes no ring
+     - tests/test_pairs.py, test_uncontacted_ties_no_rings
+   * - Z3
+     - the committed pin access report had no rows for the slice
+     - low
+     - the report is rewritten with the slice (0 misses)
+     - make pins in CI
+   * - Z4
+     - the slice document gave the least pair charge as that of a bit storing 1 in every state, but in
+       the state where both bits store 0 the least is 22.27 fC at ss
+     - info
+     - the sentence is corrected
+     - the slice document, Results
+

@@ -159,8 +159,8 @@ Metal2 tracks a router can cross       34 of 73                    skordel.track
 
 The least pair separation is that of bit 0's x2 and x4 NMOS drains, with bit 0's output stage, A1 and ring
 L1 between them. Every named pair stands at least 14.19 um apart against the 2 um rule and the 4 um that the
-slice aims at. The least pair critical charge is that of x1 and x3 of either bit while that bit stores 1,
-in each of the four written states. The mixed pairs fall short of 15 fC as the latch's do (9.77 fC at ss
+slice aims at. The least pair critical charge is that of x1 and x3 of a bit that stores 1 (20.70 fC at ss);
+in the state where both bits store 0 the least is 22.27 fC at ss, also on x1 and x3. The mixed pairs fall short of 15 fC as the latch's do (9.77 fC at ss
 there), because the slice keeps the latch's widths, and the row stays in signoff/pending. The
 upset bench took 529 to 574 s of ngspice a corner in three sign-off runs, about six times the latch's 87 to
 95 s, which is over the share that the budget plans for a two-bit cell, and a row in signoff/pending says so.

@@ -114,7 +114,8 @@ separation: such a pair pushes the two nodes apart against the loop, and a revie
 flip at 64 fC with 50 ps or 500 fC with 200 ps at tt and ss (design review X5).
 
 The pair check also finds each guard ring as a hole in the substrate tie Activ, which the VSS tie stripe
-closes below, and counts the pairs whose NMOS drains do not sit in separate rings (row dicelatch_pair_rings,
+closes below (a tie that holds no contact makes no ring), and counts the pairs whose NMOS drains do not sit
+in separate rings (row dicelatch_pair_rings,
 at most 0). It measures the diffusions of the storage nets only. The driver drains reach a storage
 node only through an off pass device, so they are left out: w2 and w4 stand 5.97 um apart and w4 6.48 um
 from x2, and a reviewer's strikes needed 51.5 to 53.9 fC on w4 with x2 and 238 to 252 fC on w2 with w4

@@ -75,8 +75,8 @@ least 0.86 um from the side edges and ends at y = 4.03 um. Both wells start at t
      - y = 4.65 to 5.43 um, 0.24 um past each side edge
      - the template's well above 4.65 um, NW.b (0.62 um) from our wells
    * - band tie
-     - 0.30 x 0.30 um, one contact under the VDD rail
-     - NW.b1 (1.80 um between wells on different nets)
+     - 0.48 x 0.30 um, one contact under the VDD rail
+     - NW.b1 (1.80 um between wells on different nets), Act.d (0.122 um2)
 
 Each well has its own contacted ntap at its left end, joined to the VDD rail by a Metal1 column, and
 there is no ntap stripe under the VDD rail. The cell still draws the template's well band along its top

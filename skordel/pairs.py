@@ -306,10 +306,13 @@ def gate_edge(polygon, gates):
 
 
 def guard_rings(shapes):
-    """Inside of each guard ring: a hole in the substrate tie Activ, which the VSS tie stripe closes below."""
+    """Inside of each contacted guard ring: a hole in the substrate tie Activ, which the VSS tie stripe closes
+    below. A tie that holds no contact makes no ring."""
     ties = ((shapes["Activ"] & shapes["pSD"]) - shapes["NWell"]).merged()
     rings = []
     for polygon in ties.each():
+        if (shapes["Cont"] & kdb.Region(polygon)).is_empty():
+            continue
         for hole in range(polygon.holes()):
             rings.append(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole)))))
     return rings

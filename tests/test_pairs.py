@@ -372,7 +372,7 @@ TIE = 0.3
 RING_TOP = 1.6
 
 
-def ringed(path, rings, outside=(), ties=True):
+def ringed(path, rings, outside=(), ties=True, contacted=True):
     """NMOS of the named nodes inside contacted substrate rings on a tie stripe, and those in outside in none."""
     sketch = Sketch()
     width = 2 * SIDE + GATE
@@ -396,7 +396,8 @@ def ringed(path, rings, outside=(), ties=True):
     if ties:
         sketch.box("Activ", 0.0, -TIE, x, 0.0)
         sketch.box("pSD", 0.0, -TIE, x, 0.0)
-        sketch.contact(x / 2, -TIE / 2, "VSS")
+        if contacted:
+            sketch.contact(x / 2, -TIE / 2, "VSS")
     return sketch.write(path)
 
 
@@ -414,6 +415,12 @@ def test_nmos_sharing_ring(tmp_path, judge, rings, outside, sharing):
     assert figures(out)["nmos_pairs_sharing_ring"] == sharing
     marked = [line for line in out.splitlines() if "not in separate guard rings" in line]
     assert len(marked) == sharing
+
+
+def test_uncontacted_ties_no_rings(tmp_path, judge):
+    status, out, err = judge(ringed(tmp_path / "bare.gds", (("x1", "x2"), ("x3", "x4")), contacted=False))
+    assert status == 0, err
+    assert figures(out)["nmos_pairs_sharing_ring"] == 2
 
 
 def test_no_ties_no_rings(tmp_path, judge):

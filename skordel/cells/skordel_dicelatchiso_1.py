@@ -359,7 +359,7 @@ def build():
     cell.rect("NWell", -tpl.well_overhang_side, tpl.height - tpl.well_overhang_top,
               cell.width + tpl.well_overhang_side, tpl.height + tpl.well_overhang_top)
     band_tie = tpl.metal2_track(sites // 2)
-    cell.rect("Activ", band_tie - tpl.tap_width / 2, tpl.ntap_bottom, band_tie + tpl.tap_width / 2,
+    cell.rect("Activ", band_tie - tpl.site_width / 2, tpl.ntap_bottom, band_tie + tpl.site_width / 2,
               tpl.height + tpl.tap_width / 2)
     cell.contact(band_tie, tpl.height)
     return cell

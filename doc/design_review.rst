@@ -228,8 +228,10 @@ the CI budget) went to one fresh reviewer.
        measured mean of a 5 x 5 grid, because every transient ran to a fixed end
      - high
      - each transient ends once its output has settled; the budget row is re-based on a measured run
-     - the characteriser issue (Liberty and Verilog timing for the DICE latches), not built yet;
-       unbuilt:view:liberty and unbuilt:budget:ci_three_corners in signoff/pending
+     - the characteriser (skordel/characterise): every transient ends a settling time after its last
+       edge, set by the point's slew and load, and fails unless the output has settled; the cost of
+       each arc and cell is measured in CI and projected in the characterisation document, Cost;
+       unbuilt:budget:ci_three_corners in signoff/pending
    * - T3
      - the upset row counted the slice and the flip-flop at one latch's cost, but a run on two latches
        costs 1.7 times one latch's
@@ -252,7 +254,9 @@ the CI budget) went to one fresh reviewer.
      - a constraint probe at 0.7 v lands on the safe side of a negative hold
      - low
      - probe at v - 0.3 abs(v)
-     - the characteriser issue, with a test on a negative hold; not built yet
+     - the characteriser probes each constraint at v - 0.3 abs(v) and fails unless the cell is
+       disturbed; tests/test_characterise.py, test_negative_hold_probed_further_negative; signoff's arcs
+       check probes the same point
 
 Review of the latch revision
 ----------------------------

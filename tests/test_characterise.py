@@ -12,7 +12,7 @@ import pytest
 from skordel.characterise import CORNERS, latch_cell, search
 from skordel.characterise.grid import Grid
 from skordel.characterise.latch import Arcs, GROWTH, DISTURBED, LatchCell, deck, leakage, states, when
-from skordel.characterise.spice import CharacteriseError, Session, header, parse
+from skordel.characterise.spice import CharacteriseError, Session, header, parse, pwl
 from skordel.storage import storage
 from skordel.views import specify
 
@@ -105,6 +105,12 @@ def test_parse_keeps_failed_measures():
          meas tran slew trig v(q) val=0.24 rise=1 targ v(q) val=0.96 rise=1 failed!
         """)
     assert parse(text) == {"delay": 2.823032e-10, "slew": None}
+
+
+def test_pwl_keeps_late_edges_apart():
+    corners = pwl([(0.0, 0.0), (12.0021e-6, 0.0), (12.0021e-6 + 50e-12, 1.2)]).split()
+    times = [float(value) for value in corners[::2]]
+    assert times[2] - times[1] == pytest.approx(50e-12, abs=1e-16)
 
 
 def fake_ngspice(folder, body):
@@ -216,3 +222,22 @@ def test_grid_refuses_garbled_template(tmp_path):
         Grid(broken)
     with pytest.raises(CharacteriseError, match="cannot read"):
         Grid(tmp_path / "absent.lib")
+
+
+# the Verilog models' specify blocks, from the committed typical Liberty
+TYPICAL = ROOT / "lib" / "skordel_typ_1p20V_25C.lib"
+
+
+@pytest.mark.parametrize("cell", ["skordel_dicelatch_1", "skordel_dicelatchiso_1", "skordel_dicelatch2_1"])
+def test_models_carry_the_typical_specify(cell):
+    model = ROOT / "cells" / cell / f"{cell}.v"
+    text = model.read_text()
+    lines = specify.timings(TYPICAL.read_text(), cell)
+    assert lines, f"{cell} has no timing in the typical Liberty"
+    assert specify.with_specify(text, lines, "lib/skordel_typ_1p20V_25C.lib") == text
+
+
+def test_specify_refuses_a_missing_table():
+    liberty = TYPICAL.read_text().replace("cell_fall", "cell_fell", 1)
+    with pytest.raises(specify.SpecifyError):
+        specify.timings(liberty, "skordel_dicelatch_1")

@@ -583,7 +583,10 @@ def test_iso_schematic_copied():
     iso = "skordel_dicelatchiso_1"
     committed = ROOT / "cells" / iso / f"{iso}.spice"
     assert committed.read_text() == generator.schematic((ROOT / generator.SOURCE).read_text())
-    assert (ROOT / generator.MODEL_TARGET).read_text() == generator.model((ROOT / generator.MODEL_SOURCE).read_text())
+    # the copy carries its own specify block, which python -m skordel.views.specify writes
+    from skordel.views.specify import with_specify
+    copied = with_specify((ROOT / generator.MODEL_TARGET).read_text(), [], "")
+    assert copied == generator.model((ROOT / generator.MODEL_SOURCE).read_text())
     with pytest.raises(ValueError):
         generator.model("module other (D);\nendmodule\n")
     assert pairs.terminals(committed, iso) == pairs.terminals(ROOT / "cells" / DICE / f"{DICE}.spice", DICE)

@@ -29,7 +29,12 @@ def schematic(text):
 
 
 def model(text):
-    """The latch's Verilog model under the new module name, behind a first line that names this generator."""
+    """The latch's Verilog model under the new module name, behind a first line that names this generator.
+
+    The latch's specify block is left out: python -m skordel.views.specify writes this cell's own from the
+    typical Liberty.
+    """
+    text = re.sub(r"\n  // specify: .*?\n  endspecify\n", "\n", text, flags=re.S)
     lines = text.splitlines(keepends=True)
     if not lines or not lines[0].startswith("// skordel_dicelatch_1:"):
         raise ValueError(f"{MODEL_SOURCE} does not open with its title line")

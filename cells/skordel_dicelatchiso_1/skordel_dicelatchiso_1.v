@@ -12,5 +12,12 @@ module skordel_dicelatchiso_1 (D, LOAD, Q);
       state <= D;
 
   assign Q = state;
+  // specify: written by python -m skordel.views.specify from lib/skordel_typ_1p20V_25C.lib
+  specify
+    (D => Q) = (0.352, 0.362);
+    (posedge LOAD => (Q +: D)) = (0.342, 0.338);
+    $setuphold(negedge LOAD, posedge D, 3.071, -0.135);
+    $setuphold(negedge LOAD, negedge D, 2.633, -0.142);
+  endspecify
 endmodule
 `endcelldefine

@@ -49,7 +49,7 @@ class Runner:
         self.folder = Path(folder) / corner
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header(self.folder, corner, self.corner.process, self.corner.vdd, self.corner.temp)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.grid = grid or Grid()
         self.sessions = []
 

@@ -174,12 +174,12 @@ class Arcs:
         """One run with the output rising in the window rising and falling in falling, each (start, end) in s."""
         q, supply = node(self.output), "i(vvdd)"
         measures = [*measures, self.slew("rise_slew", "rise"), self.slew("fall_slew", "fall"),
-                    f"meas tran before find v({q}) at={rising[0]:.6g}",
-                    f"meas tran high find v({q}) at={rising[1]:.6g}",
-                    f"meas tran after find v({q}) at={falling[1]:.6g}"]
+                    f"meas tran before find v({q}) at={rising[0]:.10g}",
+                    f"meas tran high find v({q}) at={rising[1]:.10g}",
+                    f"meas tran after find v({q}) at={falling[1]:.10g}"]
         for name, (begin, end) in (("rise", rising), ("fall", falling)):
-            measures += [f"meas tran {name}_charge integ {supply} from={begin:.6g} to={end:.6g}",
-                         f"meas tran {name}_leak avg {supply} from={end - 0.1e-9:.6g} to={end:.6g}"]
+            measures += [f"meas tran {name}_charge integ {supply} from={begin:.10g} to={end:.10g}",
+                         f"meas tran {name}_leak avg {supply} from={end - 0.1e-9:.10g} to={end:.10g}"]
         values = session.run(self.quiet(waves), {capacitor(self.output): load}, falling[1], step_for(edge, load),
                              measures)
         self.settled(values, "before", 0, "before it rises")
@@ -210,17 +210,18 @@ class Arcs:
         return self.point(session, waves, load, edge, (rise_at, fall_at), (fall_at, stop), measures)
 
     def enable_run(self, session, slew, load):
-        # LOAD closes on Q at 0, D rises, LOAD opens: Q rises; then the same for Q falling
+        # LOAD closes on Q at 0, D rises, LOAD opens: Q rises; then the same for Q falling. Only the opening
+        # edges take the table's slew.
         edge = ramp(slew)
         settle = edge + self.corner.settle(load)
         close = START
-        data_up = close + edge + QUIET
+        data_up = close + EDGE + QUIET
         rise_at = data_up + EDGE + QUIET
         close_again = rise_at + settle
-        data_down = close_again + edge + QUIET
+        data_down = close_again + EDGE + QUIET
         fall_at = data_down + EDGE + QUIET
         stop = fall_at + settle
-        waves = {source(self.cell.enable): edges(1, [(close, edge), (rise_at, edge), (close_again, edge),
+        waves = {source(self.cell.enable): edges(1, [(close, EDGE), (rise_at, edge), (close_again, EDGE),
                                                      (fall_at, edge)], self.vdd),
                  source(self.data): edges(0, [(data_up, EDGE), (data_down, EDGE)], self.vdd)}
         enable = self.cell.enable
@@ -257,9 +258,10 @@ class Arcs:
         if kind == "setup":
             limit = (1 + GROWTH) * ample
 
+            # the run ends at the limit: a Q that has not crossed by then has failed
             def margin(offset):
-                delay = self.setup_delay(session, direction, data_edge, enable_edge, offset, limit=2 * ample)
-                return limit - (delay if delay is not None else 2 * ample)
+                delay = self.setup_delay(session, direction, data_edge, enable_edge, offset, limit=limit)
+                return limit - delay if delay is not None else -ample
             return margin
         return lambda offset: DISTURBED * self.vdd - self.hold_excursion(session, direction, data_edge,
                                                                           enable_edge, offset, ample)
@@ -288,7 +290,7 @@ class Arcs:
         waves = {source(self.cell.enable): edges(1, [(enable_at - enable_edge / 2, enable_edge)], self.vdd),
                  source(self.data): edges(start, [(data_at - data_edge / 2, data_edge)], self.vdd)}
         q = node(self.output)
-        measure = f"meas tran extreme {'max' if direction == 'rise' else 'min'} v({q}) from=0 to={stop:.6g}"
+        measure = f"meas tran extreme {'max' if direction == 'rise' else 'min'} v({q}) from=0 to={stop:.10g}"
         values = session.run(self.quiet(waves), {capacitor(self.output): self.grid.loads[0] * 1e-12}, stop,
                              constraint_step(data_edge, enable_edge), [measure])
         if values["extreme"] is None:
@@ -314,13 +316,13 @@ class Arcs:
     def pin_point(self, session, pin, waves, edge, times, rising_first):
         first, second, stop = times
         supply, drive = "i(vvdd)", f"i({source(pin)})"
-        measures = [f"meas tran first_drive integ {drive} from={first:.6g} to={second:.6g}",
-                    f"meas tran second_drive integ {drive} from={second:.6g} to={stop:.6g}",
-                    f"meas tran first_charge integ {supply} from={first:.6g} to={second:.6g}",
-                    f"meas tran second_charge integ {supply} from={second:.6g} to={stop:.6g}",
-                    f"meas tran first_leak avg {supply} from={second - 0.1e-9:.6g} to={second:.6g}",
-                    f"meas tran second_leak avg {supply} from={stop - 0.1e-9:.6g} to={stop:.6g}",
-                    f"meas tran output_high max v({node(self.output)}) from=0 to={stop:.6g}"]
+        measures = [f"meas tran first_drive integ {drive} from={first:.10g} to={second:.10g}",
+                    f"meas tran second_drive integ {drive} from={second:.10g} to={stop:.10g}",
+                    f"meas tran first_charge integ {supply} from={first:.10g} to={second:.10g}",
+                    f"meas tran second_charge integ {supply} from={second:.10g} to={stop:.10g}",
+                    f"meas tran first_leak avg {supply} from={second - 0.1e-9:.10g} to={second:.10g}",
+                    f"meas tran second_leak avg {supply} from={stop - 0.1e-9:.10g} to={stop:.10g}",
+                    f"meas tran output_high max v({node(self.output)}) from=0 to={stop:.10g}"]
         values = session.run(self.quiet(waves), {capacitor(self.output): self.grid.loads[0] * 1e-12}, stop,
                              step_for(edge, 1e-15), measures)
         missing = [name for name, value in values.items() if value is None]
@@ -411,11 +413,11 @@ def leakage(cell, corner, sessions):
                 level = wanted
         waves[source(pin)] = points
     # every source that a state holds high gives leakage: the supply, and D through gate and junction leakage
-    measures = [f"meas tran leak{index} avg i(vvdd) from={begin:.6g} to={end:.6g}"
+    measures = [f"meas tran leak{index} avg i(vvdd) from={begin:.10g} to={end:.10g}"
                 for index, (_, begin, end) in enumerate(windows)]
-    measures += [f"meas tran leak{index}_{position} avg i({source(pin)}) from={begin:.6g} to={end:.6g}"
+    measures += [f"meas tran leak{index}_{position} avg i({source(pin)}) from={begin:.10g} to={end:.10g}"
                  for index, (_, begin, end) in enumerate(windows) for position, pin in enumerate(cell.inputs)]
-    measures += [f"meas tran out{index}_{position} find v({node(output)}) at={end:.6g}"
+    measures += [f"meas tran out{index}_{position} find v({node(output)}) at={end:.10g}"
                  for index, (_, _, end) in enumerate(windows) for position, output in enumerate(cell.outputs)]
     with sessions("leakage") as session:
         values = session.run(waves, {}, time + EDGE, 2e-9, measures)

@@ -27,6 +27,11 @@ def header(folder, corner, process, vdd, temp):
     return path
 
 
+def pwl(points):
+    """PWL corners to 0.1 fs, so that a 50 ps edge 20 us into a run keeps its two points apart."""
+    return " ".join(f"{round(time * 1e16) / 1e16:.17g} {value:.6g}" for time, value in points)
+
+
 def parse(text):
     """{name: value} of the measures in ngspice's output, with None for each measure that failed."""
     values = {name.lower(): float(value) for name, value in VALUE.findall(text)}
@@ -85,13 +90,10 @@ class Session:
         waves gives each voltage source its PWL points [(s, V), ...] and caps each capacitor its value (F);
         both are altered in place, so the circuit is not read again.
         """
-        commands = []
-        for source, points in waves.items():
-            corners = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-            commands.append(f"alter @{source}[pwl] = [ {corners} ]")
-        commands += [f"alter {name} = {value:.6g}" for name, value in caps.items()]
+        commands = [f"alter @{source}[pwl] = [ {pwl(points)} ]" for source, points in waves.items()]
+        commands += [f"alter {name} = {value:.10g}" for name, value in caps.items()]
         # two steps past the stop, so that a measure at the stop itself finds its point
-        commands += [f"tran {step / 10:.4g} {stop + 2 * step:.6g} 0 {step:.4g}", *measures, "destroy all"]
+        commands += [f"tran {step / 10:.4g} {stop + 2 * step:.10g} 0 {step:.4g}", *measures, "destroy all"]
         self.runs += 1
         values = parse(self.call(commands))
         wanted = [line.split()[2].lower() for line in measures]

@@ -8,6 +8,9 @@ export OMP_NUM_THREADS := 1
 
 CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_dicelatch2_1 skordel_tap_1 skordel_fill_1
 CONFIGS := signoff/skordel.toml
+# cells that the characteriser does not cover yet; each has rows in signoff/pending
+UNTIMED :=
+TIMED_CELLS := $(filter-out $(UNTIMED),$(CELLS))
 
 LAYOUT_SOURCES := $(wildcard skordel/*.py skordel/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -52,10 +55,10 @@ build/extracted/.done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spic
 liberty: $(LIBERTY)
 build/lib/skordel_typ_1p20V_25C.lib: build/extracted/.done $(wildcard skordel/characterise/*.py)
 	mkdir -p build/lib
-	$(TIMED) $(PY) -m skordel.characterise --corner tt --out $@ $(CELLS)
+	$(TIMED) $(PY) -m skordel.characterise --corner tt --out $@ $(TIMED_CELLS)
 build/lib/skordel_slow_1p08V_125C.lib: build/extracted/.done $(wildcard skordel/characterise/*.py)
 	mkdir -p build/lib
-	$(TIMED) $(PY) -m skordel.characterise --corner ss --out $@ $(CELLS)
+	$(TIMED) $(PY) -m skordel.characterise --corner ss --out $@ $(TIMED_CELLS)
 
 # routed block of every row cell
 sampler: build/sampler/6_final.gds

@@ -123,4 +123,43 @@ at the slowest LOAD edge.
 Cost
 ----
 
-COST_PLACEHOLDER
+The figures below are from the CI run of ``.ci/run`` on a fresh clone, pinned to two cores (taskset -c 0,1),
+where ``make -j2`` characterises both corners at once, each with two ngspice processes. The characteriser
+prints the ngspice CPU time of every session, and the step prints its own wall and CPU time.
+
+=======================  ===========  ===========  ================================================
+cell                     tt, s CPU    ss, s CPU    core-minutes, both corners
+=======================  ===========  ===========  ================================================
+skordel_dicelatch_1      127.2        133.3        4.3
+skordel_dicelatchiso_1   148.5        176.4        5.4
+skordel_dicelatch2_1     531.6        540.9        17.9 (two bits on a circuit twice the size)
+tap, fill                0            0            0
+all                      807.3        850.6        27.6
+=======================  ===========  ===========  ================================================
+
+=========================  =======================  ===============  ==========================
+arc, per corner            runs (four latch bits)   s CPU, tt + ss   share
+=========================  =======================  ===============  ==========================
+setup and hold, D rising   558 to 561               596.2            36 %
+setup and hold, D falling  556 to 558               571.8            34 %
+LOAD to Q, 5 x 5           100                      204.2            12 %
+D to Q, 5 x 5              100                      154.2            9 %
+D pin, LOAD pin            40                       97.6             6 %
+leakage                    3                        33.5             2 %
+=========================  =======================  ===============  ==========================
+
+The corner steps took 782 s of wall time each, side by side, which is 13 minutes of the CI run on two
+cores. A search for one setup or hold takes 7.6 runs on average, and a constraint run 0.52 s of CPU over
+the three cells.
+
+The plan's budget for characterisation is 30 core-minutes for the whole core (ten timed cells) at two
+corners. The three latch layouts alone take 27.6. Projected from these runs, and from a first run of the
+flip-flop arcs on a flip-flop built of two of our latches (254 s of CPU for the setup and hold tables of
+one direction at tt), the whole core needs about 71 core-minutes: the latches 27.6, the DICE flip-flop
+about 21, the TMR latch about 7, the reference DFF, sync2 and rstsync about 15, inverter and buffer under
+1. That is 36 minutes of wall time on two cores, over the budget by a factor of 2.4, and it is listed in
+signoff/pending. Already done to make it cheaper: every transient ends a settling time after its last
+edge; edges that are not measured are 50 ps ramps; a setup run ends at the 10 % limit; each search starts
+from its neighbour (a hold from minus the setup) with a first step scaled to the change of slew; the
+bracket closes at 2 % of the value rather than 1 ps. Not done yet: fewer and shorter runs at the 2.5 ns
+slews, which take the largest share of the constraint time.

@@ -16,6 +16,13 @@ class Bit:
 
 
 @dataclass(frozen=True)
+class Stage:
+    """One stage of a flip-flop: its storage nodes as a bit, and the clock level at which it holds."""
+    bit: Bit
+    holds: int
+
+
+@dataclass(frozen=True)
 class Storage:
     cell: str
     nodes: dict            # node: its level when the cell stores 1
@@ -27,6 +34,8 @@ class Storage:
     groups: tuple = field(default=())   # nodes of separate copies, for the copy spacing
     mixed: tuple = field(default=())    # (node whose NMOS drain, node whose PMOS drain) that flip together
     bits: tuple = field(default=())     # Bit of each stored bit; see several()
+    stages: tuple = field(default=())   # Stage of each flip-flop stage; see flip_flop()
+    rest: int = None                    # clock level of a flip-flop at rest, in a view of one stage
 
     def __post_init__(self):
         # A one-bit cell is described by the fields above, and its bit is made from them again each time, so
@@ -37,6 +46,19 @@ class Storage:
         nodes, pairs, mixed = joined(self.bits)
         if (self.nodes, self.pairs, self.mixed) != (nodes, pairs, mixed):
             raise ValueError(f"{self.cell}: the nodes, pairs and mixed pairs must be those of its bits")
+
+    def at_rest(self, level):
+        """A flip-flop with its clock resting at level, as a one-bit cell of the stage that holds there.
+
+        The other stage is transparent: at CLK high the slave follows the master, at CLK low the master follows
+        D, which the bench has moved to the other value. Only the holding stage is struck and judged.
+        """
+        holding = [stage for stage in self.stages if stage.holds == level]
+        if len(holding) != 1:
+            raise ValueError(f"{self.cell} has {len(holding)} stages that hold at CLK {level}")
+        bit = holding[0].bit
+        return Storage(cell=self.cell, nodes=bit.nodes, pairs=bit.pairs, data=self.data, strobe=self.strobe,
+                       output=self.output, ports=self.ports, mixed=bit.mixed, rest=level)
 
     @property
     def states(self):
@@ -93,6 +115,14 @@ def dice(prefix="", data="D", output="Q"):
     )
 
 
+def flip_flop(cell, stages, clock="CLK", data="D", output="Q"):
+    """A flip-flop whose stages hold at the given clock levels: the master at CLK high, the slave at CLK low."""
+    bits = [stage.bit for stage in stages]
+    nodes, pairs, mixed = joined(bits)
+    return Storage(cell=cell, nodes=nodes, pairs=pairs, data=data, strobe=clock, output=output,
+                   ports=(data, clock, output, "VDD", "VSS"), mixed=mixed, stages=tuple(stages))
+
+
 def one_bit(cell, bit):
     return Storage(cell=cell, nodes=bit.nodes, pairs=bit.pairs, data=bit.data, output=bit.output, mixed=bit.mixed)
 
@@ -102,6 +132,8 @@ CELLS = {
     # same schematic, MP1 and MP2 in one NWell, MP3 and MP4 in another
     "skordel_dicelatchiso_1": one_bit("skordel_dicelatchiso_1", dice()),
     # two latches sharing LOAD, instances xb0 and xb1 of skordel_dicelatch_1
+    # DICE flip-flop: instances xm (master, holds while CLK is high) and xs (slave, holds while CLK is low)
+    "skordel_diceff_1": flip_flop("skordel_diceff_1", [Stage(dice("xm_"), 1), Stage(dice("xs_"), 0)]),
     "skordel_dicelatch2_1": several(
         "skordel_dicelatch2_1",
         [dice("xb0_", "D0", "Q0"), dice("xb1_", "D1", "Q1")],

@@ -416,3 +416,73 @@ def test_study_layouts_not_built():
         assert values[1:] == [study.NOT_BUILT, study.NOT_BUILT]
         assert not values[0].startswith(("0 ", "0.00"))
     assert "74.995 um2" in table and "4.52 um" in table and "12.50 fC" in table
+
+
+# flip-flops: the holding stage at each resting clock level
+FF_CASE = ROOT / "tests" / "cases" / "seu_ff" / "ff.spice"
+FF = replace(storage("skordel_diceff_1"), cell="seu_ff")
+CLOCK_INVERTER = ["XMNI clkb CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1",
+                  "XMPI clkb CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1"]
+
+
+def test_flip_flop_views():
+    master, slave = FF.at_rest(1), FF.at_rest(0)
+    assert set(master.nodes) == {"xm_x1", "xm_x2", "xm_x3", "xm_x4"} and master.rest == 1
+    assert set(slave.nodes) == {"xs_x1", "xs_x2", "xs_x3", "xs_x4"} and slave.rest == 0
+    assert master.pairs == (("xm_x1", "xm_x3"), ("xm_x2", "xm_x4")) and master.strobe == "CLK"
+    with pytest.raises(ValueError):
+        replace(FF, stages=FF.stages[:1]).at_rest(0)
+
+
+@pytest.mark.parametrize("rest, falls", [(1, False), (0, True), (None, True)])
+def test_strobe_at_rest(rest, falls):
+    bench = object.__new__(seu.Bench)
+    bench.storage, bench.vdd = replace(DICE, rest=rest), 1.2
+    points = bench.strobe().split("PWL(")[1].rstrip(")").split()
+    assert points[-1] == ("0" if falls else "1.2")
+    assert len(points) == (10 if falls else 6)
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_flip_flop_report_takes_the_worse(monkeypatch, order):
+    canned = {1: ["# flip: stored 1, xm_x1", "single_node_flips = 1", "single_node_q_glitches = 0",
+                  "pair_qcrit_fc = 22.50", "mixed_qcrit_fc = 12.00"],
+              0: ["single_node_flips = 0", "single_node_q_glitches = 2", "pair_qcrit_fc = 19.75",
+                  "mixed_qcrit_fc = 13.25"]}
+    benches = {level: type("Bench", (), {"storage": replace(FF.at_rest(level)), "level": level})()
+               for level in order}
+    monkeypatch.setattr(seu, "report", lambda bench: canned[bench.level])
+    lines = seu.flip_flop_report(benches)
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert figures == {"single_node_flips": "1", "single_node_q_glitches": "2", "pair_qcrit_fc": "19.75",
+                       "mixed_qcrit_fc": "12.00"}
+    assert "# CLK high, the master holds: flip: stored 1, xm_x1" in lines
+
+
+def test_flip_flop_report_refuses_a_missing_level(monkeypatch):
+    canned = {1: ["pair_qcrit_fc = 22.50"], 0: []}
+    benches = {level: type("Bench", (), {"storage": FF.at_rest(level), "level": level})() for level in (1, 0)}
+    monkeypatch.setattr(seu, "report", lambda bench: canned[bench.level])
+    with pytest.raises(seu.BenchError, match="1 of 2 clock levels"):
+        seu.flip_flop_report(benches)
+
+
+def flip_flop_netlist(folder):
+    flat = flatten(folder, FF_CASE)
+    text = flat.read_text().replace(".ends\n", "\n".join(CLOCK_INVERTER) + "\n.ends\n")
+    flat.write_text(text)
+    return flat
+
+
+@pytest.mark.parametrize("rest", [1, 0])
+def test_flip_flop_holding_stage(tmp_path, rest):
+    """At each resting level the holding stage keeps the value through one node and loses it to a pair, and Q
+    shows it; the transparent stage is neither struck nor judged."""
+    netlist = flip_flop_netlist(tmp_path)
+    view = FF.at_rest(rest)
+    bench = seu.Bench(view, header(tmp_path), netlist, 1.2, tmp_path / f"clk{rest}")
+    first, third = sorted(view.nodes)[0], sorted(view.nodes)[2]
+    held = bench.strike(1, [seu.Strike(first, 1000e-15, 50e-12)])
+    assert not held.flipped and not held.glitch
+    lost = bench.strike(1, [seu.Strike(first, 80e-15, 50e-12), seu.Strike(third, 80e-15, 50e-12)])
+    assert lost.flipped and lost.glitch

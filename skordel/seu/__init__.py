@@ -151,8 +151,7 @@ class Bench:
             DRIVER,
             f"Vdd VDD 0 {vdd}",
             "Vss VSS 0 0",
-            f"Vstrobe {s.strobe} 0 PWL(0 0 {LOAD_START}n 0 {LOAD_START + EDGE}n {vdd} "
-            f"{LOAD_END}n {vdd} {LOAD_END + EDGE}n 0)",
+            self.strobe(),
             f"Xdut {' '.join(s.ports)} {s.cell}",
             ".model seu_load c",
         ]
@@ -170,6 +169,17 @@ class Bench:
             lines.append(source(f"strike_{node}", f"xdut.{node}", high, strike.charge, strike.fall, STRIKE))
         lines.append(f".tran {STEP}p {STRIKE + SETTLE + 0.05:.3f}n")
         return lines
+
+    def strobe(self):
+        """LOAD or CLK: high from LOAD_START to LOAD_END, or from LOAD_START on for a flip-flop resting at CLK high.
+
+        A flip-flop's master follows D while CLK is low, and the edge at LOAD_START hands the value to the slave.
+        """
+        s, vdd = self.storage, self.vdd
+        rise = f"PWL(0 0 {LOAD_START}n 0 {LOAD_START + EDGE}n {vdd}"
+        if s.rest == 1:
+            return f"Vstrobe {s.strobe} 0 {rise})"
+        return f"Vstrobe {s.strobe} 0 {rise} {LOAD_END}n {vdd} {LOAD_END + EDGE}n 0)"
 
     def measures(self):
         s = self.storage
@@ -347,6 +357,42 @@ def report(bench, workers=None):
               f"pair_qcrit_fc = {least_charge(pairs, 'pair', lines) * 1e15:.2f}"]
     if mixed:
         lines.append(f"mixed_qcrit_fc = {least_charge(mixed, 'mixed', lines) * 1e15:.2f}")
+    return lines
+
+
+def node_report(bench):
+    """Figure of an unhardened cell: node_qcrit_fc, the least charge on one storage node that flips it."""
+    lines = []
+    with ThreadPoolExecutor(max_workers=64) as executor:
+        jobs = {(stored, (node,)): executor.submit(bench.pair_qcrit, stored, (node,))
+                for stored in bench.storage.states for node in bench.storage.nodes}
+        found = {key: job.result() for key, job in jobs.items()}
+    lines.append(f"node_qcrit_fc = {least_charge(found, 'node', lines) * 1e15:.2f}")
+    return lines
+
+
+REST = {1: "CLK high, the master holds", 0: "CLK low, the slave holds"}
+
+
+def flip_flop_report(benches):
+    """Figures of a flip-flop, the worse of its two resting clock levels; benches is {level: Bench}."""
+    lines, found = [], {}
+    for level, bench in benches.items():
+        run = report(bench) if bench.storage.pairs else node_report(bench)
+        for line in run:
+            if line.startswith("#"):
+                lines.append(f"# {REST[level]}: {line[2:]}")
+                continue
+            figure, value = line.split(" = ")
+            found.setdefault(figure, []).append(float(value))
+            lines.append(f"# {REST[level]}: {line}")
+    for figure, values in found.items():
+        if len(values) != len(benches):
+            raise BenchError(f"{figure} was measured at {len(values)} of {len(benches)} clock levels")
+        if figure.endswith(("_flips", "_glitches")):
+            lines.append(f"{figure} = {int(sum(values))}")
+        else:
+            lines.append(f"{figure} = {min(values):.2f}")
     return lines
 
 

@@ -2,7 +2,9 @@ import argparse
 import sys
 import time
 
-from . import Bench, BenchError, report
+from pathlib import Path
+
+from . import Bench, BenchError, flip_flop_report, node_report, report
 from ..bench import environment as signoff_environment, times
 from ..storage import storage
 
@@ -17,9 +19,15 @@ def main(argv=None):
     if environment is None:
         return 2
     try:
-        bench = Bench(storage(args.cell), environment["HEADER"], environment["NETLIST"], environment["VDD"],
-                      environment["DIR"], args.workers)
-        lines = report(bench)
+        described = storage(args.cell)
+        settings = (environment["HEADER"], environment["NETLIST"], environment["VDD"])
+        if described.stages:
+            lines = flip_flop_report({level: Bench(described.at_rest(level), *settings,
+                                                   Path(environment["DIR"]) / f"clk{level}", args.workers)
+                                      for level in (1, 0)})
+        else:
+            bench = Bench(described, *settings, environment["DIR"], args.workers)
+            lines = report(bench) if described.pairs else node_report(bench)
     except (BenchError, KeyError) as problem:
         print(f"seu: {problem}", file=sys.stderr)
         return 1

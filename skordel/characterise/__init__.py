@@ -9,6 +9,7 @@ from ..delay import subckt
 from ..seu import BenchError
 from ..storage import CELLS as STORAGE
 from .grid import Grid
+from . import flipflop
 from .latch import Arcs, Corner, LatchCell, deck, leakage
 from .spice import CharacteriseError, Session, header
 
@@ -18,12 +19,14 @@ CORNERS = {
 }
 LATCH_JOBS = [("constraints", ("rise",)), ("constraints", ("fall",)), ("data_to_output", ()),
               ("enable_to_output", ()), ("data_pin", ()), ("enable_pin", ())]
+FLIP_FLOP_JOBS = [("constraints", ("rise",)), ("constraints", ("fall",)), ("clock_to_output", ()),
+                  ("data_pin", ()), ("enable_pin", ())]
 
 
 @dataclass
 class Result:
     cell: str
-    kind: str                               # latch, or physical for tap and fill
+    kind: str                               # latch, flip_flop, or physical for tap and fill
     area: float = 0.0
     latch: LatchCell = None
     bits: list = field(default_factory=list)  # {job: figures} of each bit
@@ -63,18 +66,21 @@ class Runner:
             return session
         return open_session
 
-    def latch(self, name, netlist, area):
+    def sequential(self, name, netlist, area, kind):
+        """A latch (a bit each) or a flip-flop, its arcs in parallel."""
         cell = latch_cell(name, netlist)
-        result = Result(name, "latch", area, cell)
+        arcs_of, jobs, leak = ((Arcs, LATCH_JOBS, leakage) if kind == "latch" else
+                               (flipflop.FlipFlopArcs, FLIP_FLOP_JOBS, flipflop.leakage))
+        result = Result(name, kind, area, cell)
         work = []
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             for index in range(len(cell.bits)):
-                arcs = Arcs(cell, index, self.corner, self.grid, self.opener(cell, netlist, f"bit{index}"))
+                arcs = arcs_of(cell, index, self.corner, self.grid, self.opener(cell, netlist, f"bit{index}"))
                 work.append({f"{job}{'_' + '_'.join(args) if args else ''}": pool.submit(getattr(arcs, job), *args)
-                             for job, args in LATCH_JOBS})
-            leak = pool.submit(leakage, cell, self.corner, self.opener(cell, netlist, "cell"))
-            result.bits = [{name: job.result() for name, job in jobs.items()} for jobs in work]
-            result.leakage = leak.result()
+                             for job, args in jobs})
+            leaking = pool.submit(leak, cell, self.corner, self.opener(cell, netlist, "cell"))
+            result.bits = [{name: job.result() for name, job in found.items()} for found in work]
+            result.leakage = leaking.result()
         return result
 
 
@@ -85,7 +91,8 @@ def characterise(cells, corner, folder, areas, netlists, jobs=None):
     for name in cells:
         first = len(runner.sessions)
         if name in STORAGE:
-            result = runner.latch(name, netlists[name], areas[name])
+            kind = "flip_flop" if STORAGE[name].stages else "latch"
+            result = runner.sequential(name, netlists[name], areas[name], kind)
         else:
             result = Result(name, "physical", areas[name])
         sessions = runner.sessions[first:]

@@ -132,18 +132,21 @@ class Arcs:
             raise CharacteriseError(f"{self.cell.name} {self.output} is at {value} V {where}, not within "
                                     f"{SETTLED:.0%} of its rail; the run ended too early")
 
-    def crossing(self, name, trigger, target, direction, trigger_direction=None, count=1):
+    def crossing(self, name, trigger, target, direction, trigger_direction=None, count=1, after=None):
+        """Delay from the count-th crossing of the trigger to the target's first crossing, or its first one
+        after the time after (s)."""
         half = self.levels()["half"]
         trigger_direction = trigger_direction or direction
+        wait = f" td={after:.10g}" if after is not None else ""
         return (f"meas tran {name} trig v({node(trigger)}) val={half:.4g} {trigger_direction}={count} "
-                f"targ v({node(target)}) val={half:.4g} {direction}=1")
+                f"targ v({node(target)}) val={half:.4g}{wait} {direction}=1")
 
-    def slew(self, name, direction):
+    def slew(self, name, direction, after):
         levels = self.levels()
         first, second = ("low", "high") if direction == "rise" else ("high", "low")
         q = node(self.output)
-        return (f"meas tran {name} trig v({q}) val={levels[first]:.4g} {direction}=1 "
-                f"targ v({q}) val={levels[second]:.4g} {direction}=1")
+        return (f"meas tran {name} trig v({q}) val={levels[first]:.4g} td={after:.10g} {direction}=1 "
+                f"targ v({q}) val={levels[second]:.4g} td={after:.10g} {direction}=1")
 
     def energy(self, charge, leak, window, load=0.0):
         """Internal energy (J) from the supply charge of a window, less leakage and the load's C V^2."""
@@ -173,7 +176,7 @@ class Arcs:
     def point(self, session, waves, load, edge, rising, falling, measures):
         """One run with the output rising in the window rising and falling in falling, each (start, end) in s."""
         q, supply = node(self.output), "i(vvdd)"
-        measures = [*measures, self.slew("rise_slew", "rise"), self.slew("fall_slew", "fall"),
+        measures = [*measures, self.slew("rise_slew", "rise", rising[0]), self.slew("fall_slew", "fall", falling[0]),
                     f"meas tran before find v({q}) at={rising[0]:.10g}",
                     f"meas tran high find v({q}) at={rising[1]:.10g}",
                     f"meas tran after find v({q}) at={falling[1]:.10g}"]

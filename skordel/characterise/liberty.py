@@ -172,9 +172,53 @@ def enable_pin(cell, figures, grid):
     return [*lines, "      }", "    }"]
 
 
+def flip_flop(result, grid):
+    cell = result.latch
+    (data, output), = cell.bits
+    figures = result.bits[0]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {result.area:.4f};",
+             f"    cell_leakage_power : {mean([value for _, value in result.leakage]):.6g};"]
+    for condition, value in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{condition}";', "    }"]
+    found = figures["clock_to_output"]
+    lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
+              f"      min_capacitance : {grid.loads[0]:g};", f"      max_capacitance : {grid.loads[-1]:g};",
+              "      timing () {", f'        related_pin : "{cell.enable}";', "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table(key, DELAY, grid.slews, found[key], grid.loads)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{cell.enable}";']
+    for key in ("rise_power", "fall_power"):
+        lines += table(key, POWER, grid.slews, found[key], grid.loads)
+    lines += ["      }", "    }"]
+    pin = figures["data_pin"]
+    lines += [f"    pin ({data}) {{", '      direction : "input";', f"      max_transition : {grid.slews[-1]:g};",
+              *capacitance(pin)]
+    for kind in ("hold", "setup"):
+        lines += ["      timing () {", f'        related_pin : "{cell.enable}";', f"        timing_type : {kind}_rising;"]
+        for direction in ("rise", "fall"):
+            lines += table(f"{direction}_constraint", CONSTRAINT, grid.constraint_slews,
+                           figures[f"constraints_{direction}"][kind], grid.constraint_slews)
+        lines += ["      }"]
+    lines += ["      internal_power () {", f'        when : "!{cell.enable}";']
+    for key in ("rise_power", "fall_power"):
+        lines += table(key, PASSIVE, grid.slews, pin[key])
+    lines += ["      }", "    }"]
+    clock = figures["enable_pin"]
+    lines += [f"    pin ({cell.enable}) {{", '      direction : "input";', "      clock : true;",
+              f"      max_transition : {grid.slews[-1]:g};", *capacitance(clock),
+              "      internal_power () {", f'        when : "!{data}*!{output}";']
+    for key in ("rise_power", "fall_power"):
+        lines += table(key, PASSIVE, grid.slews, clock[key])
+    lines += ["      }", "    }", "    ff (IQ,IQN) {", f'      next_state : "{data}";',
+              f'      clocked_on : "{cell.enable}";', "    }", "  }"]
+    return lines
+
+
 def write(path, name, corner, grid, results):
     lines = header(name, corner, grid)
+    writers = {"latch": latch, "flip_flop": flip_flop}
     for result in results:
-        lines += latch(result, grid) if result.kind == "latch" else physical(result)
+        lines += writers[result.kind](result, grid) if result.kind in writers else physical(result)
     lines.append("}")
     path.write_text("\n".join(lines) + "\n")

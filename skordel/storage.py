@@ -132,6 +132,9 @@ CELLS = {
     # same schematic, MP1 and MP2 in one NWell, MP3 and MP4 in another
     "skordel_dicelatchiso_1": one_bit("skordel_dicelatchiso_1", dice()),
     # two latches sharing LOAD, instances xb0 and xb1 of skordel_dicelatch_1
+    # reference flip-flop: the master's m is D inverted and the slave's s is m inverted
+    "skordel_dff_1": flip_flop("skordel_dff_1", [Stage(Bit("D", "Q", {"m": 0, "mb": 1}, ()), 1),
+                                                 Stage(Bit("D", "Q", {"s": 1, "sb": 0}, ()), 0)]),
     # DICE flip-flop: instances xm (master, holds while CLK is high) and xs (slave, holds while CLK is low)
     "skordel_diceff_1": flip_flop("skordel_diceff_1", [Stage(dice("xm_"), 1), Stage(dice("xs_"), 0)]),
     "skordel_dicelatch2_1": several(

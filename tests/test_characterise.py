@@ -241,3 +241,39 @@ def test_specify_refuses_a_missing_table():
     liberty = TYPICAL.read_text().replace("cell_fall", "cell_fell", 1)
     with pytest.raises(specify.SpecifyError):
         specify.timings(liberty, "skordel_dicelatch_1")
+
+
+# flip-flops, on one of two extracted latches and a clock inverter (tests/cases/seu_ff)
+@pytest.fixture
+def flip_flop(tmp_path, monkeypatch):
+    import sys
+    from dataclasses import replace
+    import skordel.storage as storages
+    sys.path.insert(0, str(ROOT / "tests"))
+    import test_seu
+    netlist = test_seu.flip_flop_netlist(tmp_path)
+    monkeypatch.setitem(storages.CELLS, "seu_ff", replace(storage("skordel_diceff_1"), cell="seu_ff"))
+    return latch_cell("seu_ff", netlist), netlist
+
+
+@pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs the extracted latch; make builds it first")
+def test_clock_to_output(tmp_path, flip_flop):
+    """CLK to Q rises and falls once each, after the write that every run starts with."""
+    from skordel.characterise.flipflop import FlipFlopArcs
+    cell, netlist = flip_flop
+    arcs = FlipFlopArcs(cell, 0, TT, Grid(), opener(tmp_path, cell, netlist))
+    with arcs.sessions("clock") as session:
+        found = arcs.clock_run(session, 96.6e-12, 23.4e-15)
+    # the slave is a skordel_dicelatch_1 opened by CLK: its LOAD to Q at this point is 0.355 and 0.352 ns
+    assert 0.3 < found["cell_rise"] < 0.45 and 0.3 < found["cell_fall"] < 0.45
+    assert 0 < found["rise_transition"] < 0.2 and 0 < found["fall_transition"] < 0.2
+
+
+@pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs the extracted latch; make builds it first")
+def test_flip_flop_leakage_states(tmp_path, flip_flop):
+    from skordel.characterise import flipflop
+    cell, netlist = flip_flop
+    found = dict(flipflop.leakage(cell, TT, opener(tmp_path, cell, netlist)))
+    assert set(found) == {f"{c}CLK&{d}D&{q}Q" for c in ("", "!") for d in ("", "!") for q in ("", "!")}
+    # two latches and an inverter: about twice the latch's 0.69 to 0.91 nW
+    assert all(1000 < value < 2500 for value in found.values())

@@ -77,8 +77,9 @@ class FlipFlopArcs(Arcs):
             if kind == "setup":
                 delay, kept = self.capture(session, direction, data_edge, clock_edge, offset, None, limit=limit)
             else:
+                # ample setup for the first edge, and room for D's two ramps before its return
                 delay, kept = self.capture(session, direction, data_edge, clock_edge,
-                                           AMPLE + data_edge + max(0.0, -offset), offset, limit=2 * ample)
+                                           max(AMPLE, data_edge - offset + EDGE), offset, limit=2 * ample)
             if delay is None or not kept:
                 return -ample
             return limit - delay
@@ -88,7 +89,7 @@ class FlipFlopArcs(Arcs):
         """CLK to Q (s) of a capture with D's 50 % point setup before CLK's, and back again hold after it
         where hold is given; None where Q has not crossed by the limit. Also whether Q ends at the new value."""
         first_low = START + EDGE + QUIET
-        data_at = first_low + EDGE + QUIET + clock_edge / 2 + max(0.0, -setup) + data_edge / 2
+        data_at = first_low + EDGE + QUIET + max(data_edge / 2, clock_edge / 2 - setup)
         clock_at = data_at + setup
         changes = [(data_at - data_edge / 2, data_edge)]
         if hold is not None:

@@ -271,7 +271,8 @@ class Arcs:
 
     def setup_delay(self, session, direction, data_edge, enable_edge, offset, limit=None):
         """D to Q (s) with D's 50 % point offset before LOAD's; None when Q has not crossed by the limit."""
-        data_at = START + enable_edge + max(0.0, -offset) + data_edge / 2
+        # the first edge starts at START, whichever it is; quiet time costs steps too
+        data_at = START + max(data_edge / 2, enable_edge / 2 - offset)
         enable_at = data_at + offset
         stop = data_at + (limit if limit is not None else offset + enable_edge + self.corner.settle(1e-15))
         start = 0 if direction == "rise" else 1
@@ -286,7 +287,7 @@ class Arcs:
 
     def hold_excursion(self, session, direction, data_edge, enable_edge, offset, ample):
         """Greatest move (V) of the held Q toward D's new level when D changes offset after LOAD falls."""
-        enable_at = START + enable_edge / 2 + max(0.0, -offset) + data_edge
+        enable_at = START + max(enable_edge / 2, data_edge / 2 - offset)
         data_at = enable_at + offset
         stop = data_at + data_edge / 2 + 1.5 * ample
         start = 0 if direction == "rise" else 1

@@ -132,18 +132,21 @@ class Arcs:
             raise CharacteriseError(f"{self.cell.name} {self.output} is at {value} V {where}, not within "
                                     f"{SETTLED:.0%} of its rail; the run ended too early")
 
-    def crossing(self, name, trigger, target, direction, trigger_direction=None, count=1):
+    def crossing(self, name, trigger, target, direction, trigger_direction=None, count=1, after=None):
+        """Delay from the count-th crossing of the trigger to the target's first crossing, or its first one
+        after the time after (s)."""
         half = self.levels()["half"]
         trigger_direction = trigger_direction or direction
+        wait = f" td={after:.10g}" if after is not None else ""
         return (f"meas tran {name} trig v({node(trigger)}) val={half:.4g} {trigger_direction}={count} "
-                f"targ v({node(target)}) val={half:.4g} {direction}=1")
+                f"targ v({node(target)}) val={half:.4g}{wait} {direction}=1")
 
-    def slew(self, name, direction):
+    def slew(self, name, direction, after):
         levels = self.levels()
         first, second = ("low", "high") if direction == "rise" else ("high", "low")
         q = node(self.output)
-        return (f"meas tran {name} trig v({q}) val={levels[first]:.4g} {direction}=1 "
-                f"targ v({q}) val={levels[second]:.4g} {direction}=1")
+        return (f"meas tran {name} trig v({q}) val={levels[first]:.4g} td={after:.10g} {direction}=1 "
+                f"targ v({q}) val={levels[second]:.4g} td={after:.10g} {direction}=1")
 
     def energy(self, charge, leak, window, load=0.0):
         """Internal energy (J) from the supply charge of a window, less leakage and the load's C V^2."""
@@ -173,7 +176,7 @@ class Arcs:
     def point(self, session, waves, load, edge, rising, falling, measures):
         """One run with the output rising in the window rising and falling in falling, each (start, end) in s."""
         q, supply = node(self.output), "i(vvdd)"
-        measures = [*measures, self.slew("rise_slew", "rise"), self.slew("fall_slew", "fall"),
+        measures = [*measures, self.slew("rise_slew", "rise", rising[0]), self.slew("fall_slew", "fall", falling[0]),
                     f"meas tran before find v({q}) at={rising[0]:.10g}",
                     f"meas tran high find v({q}) at={rising[1]:.10g}",
                     f"meas tran after find v({q}) at={falling[1]:.10g}"]
@@ -268,7 +271,8 @@ class Arcs:
 
     def setup_delay(self, session, direction, data_edge, enable_edge, offset, limit=None):
         """D to Q (s) with D's 50 % point offset before LOAD's; None when Q has not crossed by the limit."""
-        data_at = START + enable_edge + max(0.0, -offset) + data_edge / 2
+        # the first edge starts at START, whichever it is; quiet time costs steps too
+        data_at = START + max(data_edge / 2, enable_edge / 2 - offset)
         enable_at = data_at + offset
         stop = data_at + (limit if limit is not None else offset + enable_edge + self.corner.settle(1e-15))
         start = 0 if direction == "rise" else 1
@@ -283,7 +287,7 @@ class Arcs:
 
     def hold_excursion(self, session, direction, data_edge, enable_edge, offset, ample):
         """Greatest move (V) of the held Q toward D's new level when D changes offset after LOAD falls."""
-        enable_at = START + enable_edge / 2 + max(0.0, -offset) + data_edge
+        enable_at = START + max(enable_edge / 2, data_edge / 2 - offset)
         data_at = enable_at + offset
         stop = data_at + data_edge / 2 + 1.5 * ample
         start = 0 if direction == "rise" else 1

@@ -62,16 +62,13 @@ def build():
         for gate in gates:
             lay.join_gates(n, p, gate)
 
-    # X columns (M2 and S4): cn on GatPoly under the NMOS, cp on GatPoly over the PMOS
-    for n, p in ((n1, p1), (n2, p2)):
-        x1, x2 = n.gates[2 if n is n1 else 3]
+    # M2 and S4: cn from the GatPoly line under the NMOS, cp from the one over the PMOS; C2's gate joins the cn line
+    master, slave = n1.gates[2], n2.gates[3]
+    for x1, x2 in (master, slave):
         lay.poly(x1, CN_LINE[0], x2, NB)
         lay.poly(x1, P_TOP, x2, CP_LINE[1])
-    mx = n1.gates[2]
-    sx = n2.gates[3]
-    lay.poly(mx[0], CN_LINE[0], sx[1], CN_LINE[1])
-    lay.poly(mx[0], CP_LINE[0], sx[1], CP_LINE[1])
-    # C2's gate is cn, so it reaches down to the cn line
+    lay.poly(master[0], CN_LINE[0], slave[1], CN_LINE[1])
+    lay.poly(master[0], CP_LINE[0], slave[1], CP_LINE[1])
     x1, x2 = n2.gates[0]
     lay.poly(x1, CN_LINE[0], x2, NB)
 
@@ -81,8 +78,8 @@ def build():
     lay.poly(gap_x - half, CP_LANE, gap_x + half, CP_LINE[1])
     cell.poly_contact(gap_x, CP_LANE)
 
-    # Y columns (M4 and S2): NMOS gate up to the cp lane, PMOS gate down to the cn lane, each contact moved
-    # away from the shared gate beside it (M3, S1)
+    # M4 and S2: NMOS gate up to the cp lane, PMOS gate down to the cn lane above it, so that the two never
+    # meet; the contacts move away from the shared gate beside them (M3, S1)
     my_x = lay.gate_contact(n1, 3, CP_LANE, x=n1.gate_x(3) - SHIFT)
     lay.gate_contact(p1, 3, CN_LANE, x=my_x)
     sy_x = lay.gate_contact(n2, 2, CP_LANE, x=n2.gate_x(2) + SHIFT)
@@ -141,7 +138,7 @@ def build():
     cell.pin("CLK", min(clk_contact - 0.13, clk_tracks[0] - tpl.pin_via_end), CLK_LANE - half_bar,
              max(clk_contact + 0.13, clk_tracks[1] + tpl.pin_via_end), CLK_LANE + half_bar)
 
-    # Q: one Metal1 column, and the pin over the two tracks that end at it
+    # Q: one Metal1 column, with the pin bar over two free tracks beside it
     q_x = n3.region_x(1)
     lay.m1v(q_x, NB + 0.2, P_VIA)
     q_tracks = pin_tracks(q_x, taken)

@@ -25,16 +25,17 @@ Circuit
 -------
 
 Two inverters inside the cell make the clock phases: C1 gives cn, which is CLK inverted, and C2 gives cp,
-which is cn inverted. Every stage is a clocked inverter, a stack of two NMOS and two PMOS with the data
-device at the rail and the clock device at the output. In the text below a name such as M2 stands for the
-NMOS XMNM2 and the PMOS XMPM2 of the schematic together.
+which is cn inverted. Each latch is written through one clocked inverter and holds its value through a
+plain inverter and a second clocked inverter. A clocked inverter is a stack of two NMOS and two PMOS, with
+the data device at the rail and the clock device at the output. In the text below a name such as M2 stands
+for the NMOS XMNM2 and the PMOS XMPM2 of the schematic together.
 
 * The master is transparent while CLK is low. M1 and M2 write D inverted into m, and M5 gives mb. While CLK
   is high, M3 and M4 drive m from mb and close the loop.
 * The slave is transparent while CLK is high. S1 and S2 write m inverted into s, and S5 gives sb. While CLK
   is low, S3 and S4 drive s from sb.
-* The output inverter gives Q from sb, so Q equals D after a rising edge, and the slave's storage nodes are
-  loaded only by the gate of that inverter.
+* The output inverter gives Q from sb, so Q equals D after a rising edge, and the load on Q does not reach
+  the storage nodes.
 
 The slave takes m, not mb, because of the overlap of the two clock phases. cn moves one inverter delay
 before cp at each edge, so for that time both phases stand at one level. While both are high, the clocked
@@ -54,9 +55,9 @@ master M1 to M5, slave S1 to S5               0.64 um  1.0 um
 output inverter                               0.74 um  1.12 um
 ============================================  =======  =======
 
-The storage widths are those of a small standard-cell flip-flop, so that the reference is neither stronger
-nor weaker against upsets than the cells that the chip's users would otherwise take. The clock and storage
-devices share one width, which keeps each row of the layout a single diffusion height.
+Every device of the master, the slave and the clock has one width, so each diffusion strip has one
+height. The kit's sg13g2_dfrbpq_1 uses 0.42 um for its feedback and clocked devices, and 0.74 um NMOS and
+1.0 to 1.12 um PMOS for its inverters.
 
 Layout
 ------
@@ -82,10 +83,10 @@ and S4 take cn on the NMOS and cp on the PMOS. Their NMOS gates run down into a 
 row (y = 0.22 to 0.35 um), which C2's gate also joins, and their PMOS gates run up into a GatPoly line over
 the PMOS row (y = 4.69 to 4.82 um). The lower line is the reason why the NMOS row starts at 0.71 um and not
 at the template's 0.48 um. The upper line comes down the 0.27 um gap between the master's and the slave's
-strips to a contact on the cp lane. M4 and S2 take cp on their NMOS and cn on their PMOS: the NMOS gate
-rises to a contact on the lowest lane and the PMOS gate comes down to one on the third, so the two pieces of
-GatPoly in that column never meet. Where such a gate stands 0.31 um from a shared gate (M4 beside M3, S2
-beside S1), both contacts move 0.09 um apart, so that their GatPoly pads keep their space.
+strips to a contact on the cp lane. M4 and S2 take cp on their NMOS and cn on their PMOS. Their NMOS gate
+rises to a contact on the lowest lane and their PMOS gate comes down to one on the third, so the two pieces
+of GatPoly in that column never meet. M4 stands 0.31 um from M3 and S2 from S1, so the contacts of each
+such pair move 0.09 um away from each other, which keeps their GatPoly pads apart.
 
 Five Metal1 lanes run between the rows, 0.365 um apart, so that a Via1 pad on one lane clears a wire on the
 next:
@@ -93,10 +94,10 @@ next:
 ========  =======================================================================================
 y (um)    nets
 ========  =======================================================================================
-1.62      D pin; cp from M4's NMOS gate through the gap contact and cp's riser to S2's NMOS gate
-1.985     mb from its riser to M3's gate; sb from S3's gate through the sb column to the output gate
+1.62      D pin, and cp from M4's NMOS gate through the gap contact and cp's riser to S2's NMOS gate
+1.985     mb from its riser to M3's gate, and sb from S3's gate through the sb column to the output gate
 2.35      cn from M4's PMOS gate through cn's riser and C2's gate to S2's PMOS gate
-2.715     m from M5's gate through its riser to S1's gate; s from its riser to S5's gate; Q pin
+2.715     m from M5's gate through its riser to S1's gate, s from its riser to S5's gate, and Q pin
 3.08      CLK pin
 ========  =======================================================================================
 
@@ -137,8 +138,7 @@ kit's DRC                         no violation, alone and beside every cell in e
 LVS                               26 devices and 5 ports match                                signoff lvs
 wiring capacitance                10.79 fF                                                    signoff pex
 against the kit's cells           differs from all 168                                        signoff original
-extracted netlist against the     Q agrees in 48 steps at tt and at ss                        signoff logic
-Verilog model
+logic against the Verilog model   Q agrees in 48 steps at tt and at ss                        signoff logic
 sampler block                     two instances, one in each row orientation, routed with     signoff routed
                                   DRC and LVS clean
 router access points on Metal1    D 6, CLK 10, Q 6, no pin without access                     make pinaccess
@@ -150,8 +150,8 @@ The height row reads 5.65 um, because signoff measures the bounding box of every
 the NWell reach past the 5.04 um boundary, and it stays in signoff/pending with a 'tool:' reason as for the
 other cells.
 
-Not measured yet: the cell's timing, setup and hold, because the characteriser covers latches only and the
-Liberty is built without this cell (signoff's liberty and arcs items for it stand in signoff/pending), and
-the critical charge of each storage node (row dff_node_qcrit, a stretch row), because the upset bench does
-not cover flip-flops yet. The cell is not in the comparison with the kit's cells either, which reads our
-Liberty.
+The cell's timing, setup and hold are not measured yet, because the characteriser covers latches only and
+the Liberty is built without this cell (signoff's liberty and arcs items for it stand in signoff/pending).
+The critical charge of each storage node (row dff_node_qcrit, a stretch row) is not measured either,
+because the upset bench does not cover flip-flops yet, and the cell is missing from the comparison with
+the kit's cells, which reads our Liberty.

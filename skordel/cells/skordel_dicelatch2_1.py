@@ -253,9 +253,10 @@ def ring_l(lay, input_stage, names, lanes, row):
     return Parts(ring=ring, strip=strip, x2_track=x2_track, x4_riser=x4_riser, mp1=mp1, w4=w4)
 
 
-def output_stage(lay, left, q_name, ring_before=None):
+def output_stage(lay, left, q_name, ring_before=None, pin=True):
     """C-element, K and Q as in the latch: VSS C1(x4) n C2(x2) cn | ck K(cn) VSS MNQ(ck) Q. After ring L, given as
-    ring_before, PW4 stands at the start of the C-element's PMOS strip and takes w4 from that ring."""
+    ring_before, PW4 stands at the start of the C-element's PMOS strip and takes w4 from that ring. Without pin,
+    Q is an inner net and gets no bar."""
     cell = lay.cell
     lanes = LANE
     half_bar = tpl.pin_bar_height / 2
@@ -294,12 +295,15 @@ def output_stage(lay, left, q_name, ring_before=None):
     q_gate = lay.gate_contact(k_n, 1, lanes[0], x=k_n.gate_x(1) - 0.07)
     lay.m1v(ck_x, k_n.bottom + 0.2, lanes[0])
     lay.m1h(lanes[0], ck_x, q_gate)
-    q_track = lay.riser(k_n.region_x(2), JOIN, P_VIA, pin=q_name)
-    lay.stub_via(q_track, lanes[4])
-    cell.label(q_name, q_track, (lanes[4] + P_VIA) / 2, "Metal2")
-    cell.pin(q_name, q_track - tpl.pin_via_end, lanes[4] - half_bar, q_track + tpl.metal2_pitch + tpl.pin_via_end,
-             lanes[4] + half_bar)
+    q_track = lay.riser(k_n.region_x(2), JOIN, P_VIA, pin=q_name if pin else None)
+    if pin:
+        lay.stub_via(q_track, lanes[4])
+        cell.label(q_name, q_track, (lanes[4] + P_VIA) / 2, "Metal2")
+        cell.pin(q_name, q_track - tpl.pin_via_end, lanes[4] - half_bar,
+                 q_track + tpl.metal2_pitch + tpl.pin_via_end, lanes[4] + half_bar)
     parts.cn = cn_x
+    parts.q = k_n.region_x(2)
+    parts.q_track = q_track
     parts.right = k_n.right
     return parts
 
@@ -387,4 +391,4 @@ def input_b(lay, ring, row):
     cell.vline("Metal2", dm_track, JOIN, ROW)
     lay.row_via(dm, dm_track)
     free = [track for track in tracks_between(w3_track, dm_track) if track not in (w3_track, dm_track)]
-    return Parts(n=n, p=p, free=free)
+    return Parts(n=n, p=p, free=free, tracks=(w3_track, dm_track))

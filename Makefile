@@ -6,10 +6,10 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_dicelatch2_1 skordel_tap_1 skordel_fill_1
+CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_dicelatch2_1 skordel_diceff_1 skordel_tap_1 skordel_fill_1
 CONFIGS := signoff/skordel.toml
 # cells that the characteriser does not cover yet; each has rows in signoff/pending
-UNTIMED :=
+UNTIMED := skordel_diceff_1
 TIMED_CELLS := $(filter-out $(UNTIMED),$(CELLS))
 
 LAYOUT_SOURCES := $(wildcard skordel/*.py skordel/layout/*.py)
@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/skordel_site.lef
 
 LIBERTY := build/lib/skordel_typ_1p20V_25C.lib build/lib/skordel_slow_1p08V_125C.lib
-MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+MODELS := $(foreach cell,$(TIMED_CELLS),cells/$(cell)/$(cell).v)
 
 TIMED = /usr/bin/time -f "step $@: %e s wall, %U s user, %S s system"
 

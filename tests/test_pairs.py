@@ -573,6 +573,21 @@ def test_slice_schematic_terminals():
     assert not any(net.startswith(("xb0_q", "xb1_vdd", "xb0_vss")) for net in found)
 
 
+def test_flipflop_schematic_terminals():
+    """Master and slave of the flip-flop each have the latch's storage terminals; the clock inverter adds to
+    the rails only."""
+    latch = pairs.terminals(ROOT / "cells" / DICE / f"{DICE}.spice", DICE)
+    flop = "skordel_diceff_1"
+    found = pairs.terminals(ROOT / "cells" / flop / f"{flop}.spice", flop)
+    for node in ("x1", "x2", "x3", "x4", "w1", "cn"):
+        assert found[f"xm_{node}"] == found[f"xs_{node}"] == latch[node]
+    assert found["mq"] == latch["q"]
+    assert found["q"] == latch["q"]
+    assert found["clkb"] == {"NMOS": 740, "PMOS": 1120}
+    assert found["vss"]["NMOS"] == 2 * latch["vss"]["NMOS"] + 740
+    assert found["vdd"]["PMOS"] == 2 * latch["vdd"]["PMOS"] + 1120
+
+
 def test_iso_schematic_copied():
     """The isolated-well latch's schematic and model are the generator's copies of the latch's."""
     import importlib.util

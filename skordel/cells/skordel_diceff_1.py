@@ -3,8 +3,7 @@
 from .. import template as tpl
 from ..template import rules
 from .dice import (
-    D_LANE, DRIVE_P, GAP, HALF_CONT, JOIN, Layout, M1_HALF, P_CONT, P_VIA, ROW, ROW_LANE, STORE_N,
-    nearest_track, nstrip, pstrip, row_pstrip,
+    D_LANE, DRIVE_P, GAP, JOIN, Layout, M1_HALF, P_CONT, P_VIA, ROW, ROW_LANE, nstrip, pstrip, row_pstrip,
 )
 from .skordel_dicelatch2_1 import (
     LATCH_LANES, input_a, input_b, output_stage, phase_after, ring_l, ring_r, ring_r_left, tracks_between,
@@ -33,7 +32,8 @@ def build():
              max(output_m.pw4 + 0.13, d_tracks[1] + tpl.pin_via_end), lanes[0] + half_bar)
 
     # master's PW2, ring R and B with their PMOS contacts in the row, so that mq passes under them
-    pw2_strip_m = row_pstrip(cell, output_m.right + 0.615 - rules.gate_length / 2 - 0.34, (DRIVE_P,), ["c", "g", "c"])
+    pw2_strip_m = row_pstrip(cell, output_m.right + 0.615 - rules.gate_length / 2 - 0.34, (DRIVE_P,),
+                             ["c", "g", "c"])
     lay.m1v(pw2_strip_m.region_x(0), ROW, tpl.height)
     lay.d_gate(pw2_strip_m, 0)
     pw2_m = lay.gate_contact(pw2_strip_m, 0, lanes[0])
@@ -87,9 +87,8 @@ def build():
 
     # CLK: the slave's LOAD lane from the inverter's gate; the pin over two free tracks beside it
     lay.m1h(lanes[1], clk_contact, ring_rs.ring.loads[1])
-    w1_track = tracks_between(input_as.w1 + HALF_CONT, input_as.w1 + tpl.metal2_pitch)[0]
     clk_tracks = [track for track in tracks_between(clk_contact, input_as.w1)
-                  if track not in (clkb_track, input_as.dn_track, w1_track)]
+                  if track not in (clkb_track, input_as.dn_track)]
     for track in clk_tracks[:2]:
         cell.pin("CLK", track - tpl.pin_via_end, lanes[1] - half_bar, track + tpl.pin_via_end, lanes[1] + half_bar)
     cell.rect("Metal1.pin", clk_tracks[0] - tpl.pin_via_end, lanes[1] - M1_HALF,

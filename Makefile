@@ -6,10 +6,10 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_dicelatch2_1 skordel_dff_1 skordel_tap_1 skordel_fill_1
+CELLS := skordel_dicelatch_1 skordel_dicelatchiso_1 skordel_dicelatch2_1 skordel_dff_1 skordel_diceff_1 skordel_tap_1 skordel_fill_1
 CONFIGS := signoff/skordel.toml
 # cells that the characteriser does not cover yet; each has rows in signoff/pending
-UNTIMED := skordel_dff_1
+UNTIMED := skordel_dff_1 skordel_diceff_1
 TIMED_CELLS := $(filter-out $(UNTIMED),$(CELLS))
 
 LAYOUT_SOURCES := $(wildcard skordel/*.py skordel/layout/*.py)

@@ -2,7 +2,7 @@
 module sampler (D, LOAD, CLK, Q);
   input D, LOAD, CLK;
   output Q;
-  wire chain1, chain2, chain3, chain4, chain5, chain6, chain7, chain8, chain9, chain10, chain11;
+  wire chain1, chain2, chain3, chain4, chain5, chain6, chain7, chain8, chain9, chain10, chain11, chain12, chain13;
 
   // DICE latches, each Q to the next D
   skordel_dicelatch_1 latch0 (.D(D), .LOAD(LOAD), .Q(chain1));
@@ -16,7 +16,9 @@ module sampler (D, LOAD, CLK, Q);
   skordel_dicelatch2_1 slice0 (.D0(chain6), .D1(chain7), .LOAD(LOAD), .Q0(chain7), .Q1(chain8));
   skordel_dicelatch2_1 slice1 (.D0(chain8), .D1(chain9), .LOAD(LOAD), .Q0(chain9), .Q1(chain10));
 
-  // reference flip-flops, two for the two row orientations
+  // reference and DICE flip-flops on CLK, two of each for the two row orientations
   skordel_dff_1 flop0 (.D(chain10), .CLK(CLK), .Q(chain11));
-  skordel_dff_1 flop1 (.D(chain11), .CLK(CLK), .Q(Q));
+  skordel_dff_1 flop1 (.D(chain11), .CLK(CLK), .Q(chain12));
+  skordel_diceff_1 flop2 (.D(chain12), .CLK(CLK), .Q(chain13));
+  skordel_diceff_1 flop3 (.D(chain13), .CLK(CLK), .Q(Q));
 endmodule

@@ -115,7 +115,9 @@ Second review
        before the check and a weak holding stage is never judged
      - high
      - strike and judge the holding stage at both CLK levels and report the worse
-     - not built yet; the rule is in unbuilt:bench:seu_diceff_clock_levels
+     - the upset bench strikes a flip-flop's holding stage at each resting CLK level and reports the
+       worse (skordel/seu, flip_flop_report; bench seu_diceff in sign-off); tests/test_seu.py,
+       test_flip_flop_holding_stage and test_flip_flop_report_takes_the_worse
    * - S2
      - characterisation at three corners with 7 x 7 delay and 4 x 4 constraint tables does not fit
        60 minutes on 2 cores

@@ -486,3 +486,12 @@ def test_flip_flop_holding_stage(tmp_path, rest):
     assert not held.flipped and not held.glitch
     lost = bench.strike(1, [seu.Strike(first, 80e-15, 50e-12), seu.Strike(third, 80e-15, 50e-12)])
     assert lost.flipped and lost.glitch
+
+
+def test_study_flip_flops_not_built():
+    from skordel.seu import study
+    found = {"skordel_dff_1": {"tt": {"node_qcrit_fc": 6.5}, "ss": {"node_qcrit_fc": 4.75}}, "skordel_diceff_1": None}
+    table = study.flip_flop_table(found)
+    assert "6.5 fC" in table and "4.75 fC" in table
+    assert table.count(study.NOT_BUILT) == 2 * 5
+    assert "- 0" not in table

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import CHARGES, FALLS, Bench, BenchError, parse, report
+from . import CHARGES, FALLS, Bench, BenchError, flip_flop_report, parse, report
 from .. import pairs
 from ..storage import storage
 from ..views.lef import LefError, boundary, read_cell
@@ -86,6 +86,46 @@ def drawn(cell, folder):
     return found
 
 
+FLIP_FLOPS = {"skordel_dff_1": "the unhardened reference", "skordel_diceff_1": "DICE master and slave"}
+
+
+def flip_flops(folder):
+    """{cell: {corner: figures}} of each flip-flop that has a GDS, the worse of its two resting clock levels."""
+    found = {}
+    for cell in FLIP_FLOPS:
+        if not (Path("build/gds") / f"{cell}.gds").is_file():
+            found[cell] = None
+            continue
+        described, netlist = storage(cell), Path("build/extracted") / f"{cell}.spice"
+        found[cell] = {}
+        for corner, (vdd, _) in CORNERS.items():
+            benches = {level: Bench(described.at_rest(level), header(folder, corner), netlist, vdd,
+                                    folder / cell / corner / f"clk{level}") for level in (1, 0)}
+            found[cell][corner] = parse("\n".join(flip_flop_report(benches)))
+    return found
+
+
+def flip_flop_table(found):
+    rows = [("single-node flips", "single_node_flips", ""), ("Q glitches", "single_node_q_glitches", ""),
+            ("node critical charge, 50 ps", "node_qcrit_fc", " fC"),
+            ("pair critical charge, 50 ps", "pair_qcrit_fc", " fC"),
+            ("mixed pair critical charge, 50 ps", "mixed_qcrit_fc", " fC")]
+    header_row = ["figure"] + [f"{cell}, {corner}" for cell in FLIP_FLOPS for corner in CORNERS]
+    table = [("stages", *(FLIP_FLOPS[cell] for cell in FLIP_FLOPS for _ in CORNERS))]
+    for title, key, unit in rows:
+        values = []
+        for cell in FLIP_FLOPS:
+            for corner in CORNERS:
+                if found[cell] is None:
+                    values.append(NOT_BUILT)
+                elif key in found[cell][corner]:
+                    values.append(f"{found[cell][corner][key]:g}{unit}")
+                else:
+                    values.append("not measured")
+        table.append((title, *values))
+    return list_table(tuple(header_row), table)
+
+
 def list_table(header_row, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header_row, *rows]:
@@ -121,7 +161,7 @@ def reference_table():
                        "our layout"), REFERENCE)
 
 
-def write(path, cell, results, falls, layouts, started):
+def write(path, cell, results, falls, layouts, started, flops):
     tt, ss = results["tt"], results["ss"]
     described = storage(cell)
     strikes = len(described.states) * len(described.nodes) * len(CHARGES) * len(FALLS)
@@ -205,6 +245,17 @@ Its transcription gives the area of latch 5 only.
 
 {reference_table()}
 
+Flip-flops
+----------
+
+A flip-flop holds its value in the master while CLK is high and in the slave while CLK is low, and the
+other stage follows its input. The bench writes the value with a CLK edge, leaves CLK at one level, moves
+D to the other value and strikes only the stage that holds there; each figure is the worse of the two
+levels. The reference flip-flop has no sensitive pairs, so its figure is the least charge on one storage
+node that flips it, bisected as the pairs are. The DICE flip-flop is struck as the latch is.
+
+{flip_flop_table(flops)}
+
 Fall time
 ---------
 
@@ -237,10 +288,11 @@ def main(argv=None):
         netlist = Path("build/extracted") / f"{args.cell}.spice"
         bench = Bench(storage(args.cell), header(folder, "tt"), netlist, CORNERS["tt"][0], folder / "sweep")
         falls = sweep(bench, SWEEP_FALLS)
+        flops = flip_flops(folder)
     except (BenchError, pairs.PairError, LefError) as problem:
         print(f"study: {problem}", file=sys.stderr)
         return 1
-    write(Path(args.out), args.cell, layouts[args.cell], falls, layouts, started)
+    write(Path(args.out), args.cell, layouts[args.cell], falls, layouts, started, flops)
     return 0
 
 

@@ -150,8 +150,21 @@ The height row reads 5.65 um, because signoff measures the bounding box of every
 the NWell reach past the 5.04 um boundary, and it stays in signoff/pending with a 'tool:' reason as for the
 other cells.
 
-The cell's timing, setup and hold are not measured yet, because the characteriser covers latches only and
-the Liberty is built without this cell (signoff's liberty and arcs items for it stand in signoff/pending).
-The critical charge of each storage node (row dff_node_qcrit, a stretch row) is not measured either,
-because the upset bench does not cover flip-flops yet, and the cell is missing from the comparison with
-the kit's cells, which reads our Liberty.
+The upset bench strikes one storage node at a time with equal charges bisected from 0 to 100 fC to 0.5 fC
+(50 ps fall time), at each resting CLK level on the stage that holds there, for both stored values
+(``signoff run signoff/skordel.toml``, bench seu_dff, on the extracted netlist).
+
+============  ==================================  ==================================
+corner        least charge that holds, master     least charge that holds, slave
+============  ==================================  ==================================
+tt            15.63 fC (m, storing 0)             13.28 fC (s, storing 1)
+ss            12.11 fC (m, storing 0)             10.16 fC (s, storing 1)
+============  ==================================  ==================================
+
+The stretch row dff_node_qcrit records the lesser, 13.28 fC at tt and 10.16 fC at ss, about half of a
+DICE latch's pair charge (26.95 and 20.31 fC), while no single node of the DICE cells flips up to 1000 fC.
+
+The cell's timing, setup and hold are not measured yet. The characteriser has flip-flop arcs, but the build
+leaves the flip-flops out of the Liberty for now (the Makefile's UNTIMED), so signoff's liberty and arcs
+items for the cell stand in signoff/pending, and the cell is missing from the comparison with the kit's
+cells, which reads our Liberty.

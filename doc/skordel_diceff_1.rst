@@ -138,18 +138,31 @@ pin access in the routed sampler       no miss; D 6 and CLK 8 Metal1,  ``make pi
 Metal2 tracks a router can cross       37 of 74                        skordel.tracks on the cell
 =====================================  ==============================  ==========================================
 
-The pair check needs a storage description of the cell, which skordel.storage does not hold yet, so the
-sign-off bench pairs_diceff fails today and its rows (diceff_pair_spacing, diceff_pair_rings and
-diceff_mixed_spacing) stay in signoff/pending. The three figures above come from
-``python -m skordel.pairs --cell skordel_diceff_1`` with an uncommitted copy of that description, which
-names xm_x1 to xm_x4 and xs_x1 to xs_x4 as two DICE bits, on the sign-off run's extracted netlist. The least
-pair separation is that of x2 and x4 NMOS drains of each stage, with the output stage between the rings,
-as in the latch.
+The pair check and the upset bench read the cell's storage description in skordel.storage, which names
+xm_x1 to xm_x4 (the master, holding while CLK is high) and xs_x1 to xs_x4 (the slave, holding while CLK is
+low). The least pair separation is that of x2 and x4 NMOS drains of each stage, with the output stage
+between the rings, as in the latch.
+
+The upset bench writes the flip-flop with a CLK edge, leaves CLK high or low, moves D to the other value
+and strikes only the stage that holds at that level, as the latch is struck; each figure is the worse of
+the two levels (``signoff run signoff/skordel.toml``, bench seu_diceff, on the extracted netlist).
+
+=====================================  ===========  ===========
+figure                                 tt           ss
+=====================================  ===========  ===========
+single-node flips, 48 strikes a level  0            0
+Q glitches in the same strikes         0            0
+pair critical charge, 50 ps            26.95 fC     20.31 fC
+mixed pair critical charge, 50 ps      12.89 fC     9.77 fC
+=====================================  ===========  ===========
+
+Both stages give the latch's figures at both levels, because each is the latch's own drawing. The mixed
+pairs fall short of the project's 15 fC as the latch's do, and that row stays in signoff/pending.
 
 The area is 1.83 times the goal of 97.98 um2 (twice the kit's sg13g2_dfrbpq_1), which lies below the 72
 sites of two latches, and the goal stays in signoff/pending.
 
-Not measured yet: setup, hold and clock to Q (the characteriser covers latches only, so the cell is left out
-of the Liberty and signoff's liberty and arcs checks list it as missing), and the upset figures
-(single-node flips, Q glitches, pair and mixed pair critical charge), which need the upset bench to strike
-the holding stage at both CLK levels. These rows are listed in signoff/pending.
+Not measured yet: setup, hold and clock to Q. The characteriser has flip-flop arcs (skordel/characterise,
+flipflop), but the build leaves both flip-flops out of the Liberty for now (the Makefile's UNTIMED), so
+signoff's liberty and arcs checks list the cell as missing; those rows are in signoff/pending with the
+reason.

@@ -507,3 +507,74 @@ the stored value, the output stages, unequal pair charges or the isolated wells 
      - the sentence is corrected
      - the slice document, Results
 
+Review of the flip-flops
+------------------------
+
+skordel_dff_1, skordel_diceff_1, the upset bench's flip-flop support and the characteriser's flip-flop arcs
+went to a fresh reviewer with the requirements and the change only. The reviewer ran the whole sign-off,
+the characteriser on each flip-flop at tt, and its own strikes, strike-timing sweeps, race sweeps at both
+clock edges (CLK full swing 0.02 to 2.5 ns) and two-flop shift registers on the extracted netlists. Found
+without a fault: the sign-off figures the documents quote, races at the falling edge of either cell and
+at the rising edge of the DICE flip-flop, shift registers of either cell at every CLK slew up to 2.5 ns,
+strikes on the storage nodes of either DICE stage and on xs_w2 and xs_dn swept against the closing edge
+(100 to 1000 fC), and the reference flip-flop's clock nodes (23 to 38 fC, above its 10.16 fC storage-node
+figure). Not checked: ss for the slave timing sweep, unequal pair charges, the master's driver drains,
+strikes on two nodes that include clkb or mq, and the characteriser at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z5
+     - one strike on the DICE flip-flop's clock inverter output clkb, with CLK resting high and D moved,
+       opens the master while the slave is transparent, so the new D reaches Q and the master: 32.23 fC at
+       ss and 44.92 fC at tt flip it (50 ps), 63.48 and 99.12 fC with 200 ps; the bench strikes only the
+       storage nodes, so diceff_single_node reads 0
+     - high
+     - none yet; the master's clock must be hardened so that no single node opens it (for example two
+       pass devices in series on each node, gated by clock inverters of their own), and the bench must
+       strike the clock and inner nets
+     - open, unbuilt:design:diceff_clock_node in signoff/pending
+   * - Z6
+     - a strike on mq, the net from the master's output to the slave's four input stages, 0.2 to 0.5 ns
+       before CLK falls flips the DICE flip-flop with 60 fC at tt and ss, because mq writes all four slave
+       nodes at once; 30 fC never does
+     - high
+     - none yet; the slave must take its sensitive pairs from two master outputs, so that no single net
+       writes a pair; the strike-timing study must cover mq, clkb and the master's output stage
+     - open, unbuilt:design:diceff_inner_net and unbuilt:study:strike_timing in signoff/pending
+   * - Z7
+     - strikes on the master's output stage glitch Q while CLK is high, because the slave is transparent:
+       30.27 fC on xm_cn, 49.80 fC on xm_ck, 51.27 fC on mq at tt, 36.62 and 43.95 fC at ss; the stored
+       value recovers
+     - medium
+     - none yet
+     - open, unbuilt:bench:output_stage_strikes in signoff/pending
+   * - Z8
+     - the characteriser stopped on skordel_dff_1 at tt with a setup of -0.85 ps that still worked 30 %
+       short of itself: the bracket closed at 2 % of the 0.1 ns starting guess, wider than 30 % of so small
+       a value
+     - medium
+     - the bracket also closes within a tenth of the value found, down to 0.1 ps; a constraint of exactly
+       0 still cannot pass its probe, and the characteriser fails on it
+     - tests/test_characterise.py, test_small_constraints_pass_their_probe and
+       test_zero_constraint_cannot_be_probed
+   * - Z9
+     - the characteriser stopped on skordel_diceff_1 at tt because its first write of Q at 0.18 pF had
+       only 0.3 ns to settle before the measured CLK edge
+     - medium
+     - the first write waits the load's settling time
+     - the flip-flop arcs when they run in the build (both flip-flops are in the Makefile's UNTIMED)
+   * - Z10
+     - the documents and the pending row of diceff_mixed_qcrit still said the flip-flop had no bench, and
+       the reference flip-flop's document gave its hold as one inverter delay, where it is 313 ps (tt) and
+       428 ps (ss) for D falling with a 2.5 ns CLK slew
+     - low
+     - the documents carry the bench's figures and the measured hold; the pending row has its reason
+     - the flip-flop documents
+

@@ -44,8 +44,10 @@ then pulls m down, which turns off the slave's data NMOS, so it cannot reach s. 
 holds for the PMOS. With mb at the slave's input, a falling m would raise mb and open the slave's NMOS
 stack until cp falls, and the value could run through both stages at the falling edge of CLK.
 
-At the rising edge, M2's PMOS conducts until cp rises, so D must be held for about one inverter delay after
-the edge. This is the cell's hold time, which the characteriser will measure.
+At the rising edge, M2's PMOS conducts until cp rises, so D must be held after the edge for a time that
+grows with the CLK slew. A reviewer's runs found a hold of -59 to -146 ps after CLK's 50 % point with a
+fast CLK edge, and with a 2.5 ns CLK slew 313 ps (tt) and 428 ps (ss) for D falling and 53 and 59 ps for D
+rising (design review, review of the flip-flops). The characteriser will give the tables.
 
 ============================================  =======  =======
 devices, all 0.13 um long                     NMOS     PMOS

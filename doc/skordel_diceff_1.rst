@@ -159,6 +159,13 @@ mixed pair critical charge, 50 ps      12.89 fC     9.77 fC
 Both stages give the latch's figures at both levels, because each is the latch's own drawing. The mixed
 pairs fall short of the project's 15 fC as the latch's do, and that row stays in signoff/pending.
 
+The bench strikes the storage nodes only, and a reviewer flipped the cell through two other nets (design
+review Z5 and Z6): 32.23 fC on the clock inverter's output clkb at ss while CLK rests high, which opens the
+master while the slave is transparent, and 60 fC on mq, the master's output, 0.2 to 0.5 ns before CLK
+falls, because mq writes all four slave nodes. So the cell is not yet hard against single strikes on every
+node, whatever the rows above read. Both stay open in signoff/pending until the clocking and the
+stage-to-stage wiring are redesigned and the bench strikes those nets.
+
 The area is 1.83 times the goal of 97.98 um2 (twice the kit's sg13g2_dfrbpq_1), which lies below the 72
 sites of two latches, and the goal stays in signoff/pending.
 

@@ -38,6 +38,20 @@ def test_least_working_brackets_the_edge(start):
     assert edge <= found <= edge + search.RESOLUTION
 
 
+@pytest.mark.parametrize("edge", [-2.0e-12, -1.2e-12, -1.0e-12, -0.5e-12, 0.5e-12, 0.8e-12, 1.0e-12, 3.0e-12])
+def test_small_constraints_pass_their_probe(edge):
+    """A bracket closed to 2 % of a 0.1 ns guess would leave a constraint of a few ps on the safe side of its
+    own probe (design review, review of the flip-flops)."""
+    found = search.least_working(stepped(edge), 0.1e-9, step=search.first_step(0.1e-9),
+                                 resolution=search.resolution(0.1e-9))
+    assert search.probed(stepped(edge), found) == found
+
+
+def test_zero_constraint_cannot_be_probed():
+    with pytest.raises(CharacteriseError, match="still works"):
+        search.probed(stepped(0.0), search.least_working(stepped(0.0), 0.1e-9))
+
+
 def test_least_working_gives_up_by_count():
     calls = []
     with pytest.raises(CharacteriseError):

@@ -2,7 +2,6 @@
 
 import itertools
 
-from . import search
 from .latch import (AMPLE, DISTURBED, EDGE, GROWTH, LEAK_SETTLE, QUIET, SETTLED, START, WINDOW, Arcs, capacitor,
                     constraint_step, edges, node, ramp, source)
 from .spice import CharacteriseError
@@ -20,7 +19,7 @@ class FlipFlopArcs(Arcs):
         # write 0, then D up and a measured CLK edge (Q rises), then D down and another (Q falls)
         edge = ramp(slew)
         settle = edge + self.corner.settle(load)
-        first_low = START + EDGE + QUIET
+        first_low = START + EDGE + self.corner.settle(load)
         data_up = first_low + EDGE + QUIET
         rise_at = data_up + EDGE + QUIET
         low_again = rise_at + settle
@@ -39,8 +38,7 @@ class FlipFlopArcs(Arcs):
     # setup and hold of D against CLK rising, both by CLK to Q growing 10 %
     def constraints(self, direction):
         with self.sessions(f"constraints_{direction}") as session:
-            slews = self.grid.constraint_slews
-            edges_of = [ramp(slew * 1e-9) for slew in slews]
+            edges_of = [ramp(slew * 1e-9) for slew in self.grid.constraint_slews]
             # CLK to Q with ample setup depends on both slews, the CLK edge's above all
             ample = {}
             for data_edge, clock_edge in itertools.product(edges_of, edges_of):
@@ -48,23 +46,9 @@ class FlipFlopArcs(Arcs):
                 if delay is None:
                     raise CharacteriseError(f"{self.cell.name}: Q does not take D with {AMPLE * 1e9:g} ns of setup")
                 ample[data_edge, clock_edge] = delay
-            found = {}
-            for kind in ("setup", "hold"):
-                values = [[None] * len(slews) for _ in slews]
-                for row, data_edge in enumerate(edges_of):
-                    for column, clock_edge in enumerate(edges_of):
-                        margin = self.captures(session, kind, direction, data_edge, clock_edge,
-                                               ample[data_edge, clock_edge])
-                        if kind == "hold":
-                            guess, moved = -found["setup"][row][column], 0.0
-                        else:
-                            guess = search.neighbour_guess(values, row, column, 0.1e-9)
-                            moved = (clock_edge - edges_of[column - 1] if column else
-                                     data_edge - edges_of[row - 1] if row else 0.0)
-                        values[row][column] = search.probed(margin, search.least_working(
-                            margin, guess, step=search.first_step(guess, moved), resolution=search.resolution(guess)))
-                found[kind] = values
-            return {kind: [[value * 1e9 for value in row] for row in values] for kind, values in found.items()}
+            return self.search_tables(
+                lambda kind, data_edge, clock_edge: self.captures(session, kind, direction, data_edge, clock_edge,
+                                                                  ample[data_edge, clock_edge]))
 
     def captures(self, session, kind, direction, data_edge, clock_edge, ample):
         """Margin (s) of one constraint run: it is at least 0 where Q takes the new value within 10 % of the

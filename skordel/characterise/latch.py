@@ -234,27 +234,34 @@ class Arcs:
 
     # setup and hold of D against LOAD falling, 3 x 3 over D's and LOAD's slews
     def constraints(self, direction):
-        """Setup and hold tables of D moving in one direction; each hold search starts from minus the setup."""
+        """Setup and hold tables of D moving in one direction."""
         with self.sessions(f"constraints_{direction}") as session:
-            slews = self.grid.constraint_slews
-            edges_of = [ramp(slew * 1e-9) for slew in slews]
+            edges_of = [ramp(slew * 1e-9) for slew in self.grid.constraint_slews]
             ample = {edge: self.setup_delay(session, direction, edge, edges_of[0], AMPLE) for edge in edges_of}
-            found = {}
-            for kind in ("setup", "hold"):
-                values = [[None] * len(slews) for _ in slews]
-                for row, data_edge in enumerate(edges_of):
-                    for column, enable_edge in enumerate(edges_of):
-                        margin = self.works(session, kind, direction, data_edge, enable_edge, ample[data_edge])
-                        if kind == "hold":
-                            guess, moved = -found["setup"][row][column], 0.0
-                        else:
-                            guess = search.neighbour_guess(values, row, column, 0.1e-9)
-                            moved = (enable_edge - edges_of[column - 1] if column else
-                                     data_edge - edges_of[row - 1] if row else 0.0)
-                        values[row][column] = search.probed(margin, search.least_working(
-                            margin, guess, step=search.first_step(guess, moved), resolution=search.resolution(guess)))
-                found[kind] = values
-            return {kind: [[value * 1e9 for value in row] for row in values] for kind, values in found.items()}
+            return self.search_tables(
+                lambda kind, data_edge, enable_edge: self.works(session, kind, direction, data_edge, enable_edge,
+                                                               ample[data_edge]))
+
+    def search_tables(self, margin_of):
+        """Setup and hold over D's and the other pin's slews; margin_of(kind, data edge, other edge) gives a
+        run's margin function. Each search starts from its neighbour, and a hold from minus the setup."""
+        edges_of = [ramp(slew * 1e-9) for slew in self.grid.constraint_slews]
+        found = {}
+        for kind in ("setup", "hold"):
+            values = [[None] * len(edges_of) for _ in edges_of]
+            for row, data_edge in enumerate(edges_of):
+                for column, other_edge in enumerate(edges_of):
+                    margin = margin_of(kind, data_edge, other_edge)
+                    if kind == "hold":
+                        guess, moved = -found["setup"][row][column], 0.0
+                    else:
+                        guess = search.neighbour_guess(values, row, column, 0.1e-9)
+                        moved = (other_edge - edges_of[column - 1] if column else
+                                 data_edge - edges_of[row - 1] if row else 0.0)
+                    values[row][column] = search.probed(margin, search.least_working(
+                        margin, guess, step=search.first_step(guess, moved), resolution=search.resolution(guess)))
+            found[kind] = values
+        return {kind: [[value * 1e9 for value in row] for row in values] for kind, values in found.items()}
 
     def works(self, session, kind, direction, data_edge, enable_edge, ample):
         """Margin (s or V) of one constraint run at an offset; it is at least 0 where the cell works."""

@@ -100,12 +100,18 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def latch(result, grid):
-    cell = result.latch
-    lines = [f"  cell ({cell.name}) {{", f"    area : {result.area:.4f};",
+def opening(result):
+    """A sequential cell's first lines: area and the leakage of each state."""
+    lines = [f"  cell ({result.cell}) {{", f"    area : {result.area:.4f};",
              f"    cell_leakage_power : {mean([value for _, value in result.leakage]):.6g};"]
     for condition, value in result.leakage:
         lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{condition}";', "    }"]
+    return lines
+
+
+def latch(result, grid):
+    cell = result.latch
+    lines = opening(result)
     states = [f"IQ{index}" if len(cell.bits) > 1 else "IQ" for index in range(len(cell.bits))]
     for (data, output), figures, state in zip(cell.bits, result.bits, states):
         lines += output_pin(cell, data, output, state, figures, grid)
@@ -176,10 +182,7 @@ def flip_flop(result, grid):
     cell = result.latch
     (data, output), = cell.bits
     figures = result.bits[0]
-    lines = [f"  cell ({cell.name}) {{", f"    area : {result.area:.4f};",
-             f"    cell_leakage_power : {mean([value for _, value in result.leakage]):.6g};"]
-    for condition, value in result.leakage:
-        lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{condition}";', "    }"]
+    lines = opening(result)
     found = figures["clock_to_output"]
     lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
               f"      min_capacitance : {grid.loads[0]:g};", f"      max_capacitance : {grid.loads[-1]:g};",

@@ -2,7 +2,7 @@
 
 from .spice import CharacteriseError
 
-RESOLUTION = 1e-12      # s, least width of the final bracket
+RESOLUTION = 0.1e-12    # s, least width of the final bracket
 RELATIVE = 0.02         # share of the constraint that the final bracket may span where that is wider
 FIRST_STEP = 20e-12     # s, least first move from the starting guess
 MOST_STEPS = 12         # bracket moves, each twice the last, before the search gives up
@@ -36,8 +36,9 @@ def least_working(margin, start, step=FIRST_STEP, resolution=RESOLUTION, most=MO
             bad = (trial, found)
     if good is None or bad is None:
         raise CharacteriseError(f"no working and failing offsets within {most} steps of {start * 1e12:.1f} ps")
-    # the margin jumps where the cell stops working, so the bracket is halved rather than interpolated
-    while good[0] - bad[0] > resolution:
+    # The margin jumps where the cell stops working, so the bracket is halved rather than interpolated. It
+    # closes within a tenth of the value's size as well, so that the probe 30 % short lies past the edge.
+    while good[0] - bad[0] > max(RESOLUTION, min(resolution, 0.1 * min(abs(good[0]), abs(bad[0])))):
         middle = (good[0] + bad[0]) / 2
         found = margin(middle)
         if found >= 0:

@@ -11,7 +11,7 @@ pairs and guard rings, drawn on a 5.04 um template (doc/template.rst) for sg13_l
 | skordel_dicelatchiso_1 | the same DICE latch with MP1 and MP2 in one NWell and MP3 and MP4 in another | drawn, 38 sites; DRC, LVS and LEF clean; upset bench and pair check with its wells at tt and ss (doc/skordel_dicelatchiso_1.rst) |
 | skordel_dicelatch2_1 | two DICE latches sharing LOAD, interleaved so that each bit's sensitive pairs have the other bit's devices between their halves | drawn, 73 sites; DRC, LVS and LEF clean; upset bench over four written states and pair check at tt and ss (doc/skordel_dicelatch2_1.rst) |
 | skordel_dff_1 | plain rising-edge flip-flop, the unhardened reference and the chain's shift bit | drawn, 16 sites; DRC, LVS, LEF and abutment clean, logic check at tt and ss; upset bench with node critical charge at both CLK levels; no Liberty yet (doc/skordel_dff_1.rst) |
-| skordel_diceff_1 | rising-edge flip-flop whose master and slave are DICE latches | drawn, 74 sites; DRC, LVS, LEF and logic clean; pair check and upset bench at both CLK levels at tt and ss; no Liberty yet (doc/skordel_diceff_1.rst) |
+| skordel_diceff_1 | rising-edge flip-flop whose master and slave are DICE latches | drawn, 74 sites; DRC, LVS, LEF and logic clean; pair check and upset bench at both CLK levels at tt and ss; one strike on its clock or inner net still flips it (design review Z5, Z6); no Liberty yet (doc/skordel_diceff_1.rst) |
 | skordel_tap_1 | well and substrate tie, row end | drawn |
 | skordel_fill_1 | filler | drawn |
 

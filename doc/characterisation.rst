@@ -27,7 +27,11 @@ Each arc runs in one ngspice process started with ``ngspice -p``. The circuit is
 of the arc alters the PWL sources and the load capacitor in place and runs one transient, so no point pays
 for loading the models or reading the netlist again. The arcs of a corner run in parallel, one ngspice
 process a core, each in a folder of its own under build/characterise. An input edge is a straight ramp whose
-20 to 80 % time is the table's slew.
+20 to 80 % time is the table's slew, so the tables hold for straight-ramp edges. A real driver's edge
+approaches the supply more slowly than a ramp of the same 20 to 80 % time, and the latches write through
+NMOS pass devices, which overcome the loop only once LOAD is close to the supply. With LOAD or D driven by a
+cell, the LOAD to Q and D to Q rise delays are therefore longer than the tables give, and the hold lies
+later. Keep margin on these arcs in a timing run.
 
 Every transient ends a fixed time after its last input edge: 0.4 ns plus 9 ns for each pF of load, 1.8 times
 that at ss. The run then checks that the output sits within 2 % of its rail before each measured edge and at
@@ -50,7 +54,8 @@ input pin energy            5 slews                         7 x 1
 Each latch bit has these arcs: D to Q with LOAD high (combinational, positive unate), LOAD rising to Q
 (rising edge, non unate), setup and hold of D rising and falling against LOAD falling, the capacitance and
 energy of D while LOAD is low and of LOAD while D and Q are at 0, and the cell's leakage in every state it
-can reach.
+can reach. The Liberty holds no minimum pulse width for LOAD, so a timing tool does not check how long
+LOAD stays high.
 
 A setup is the least offset of D's 50 % point before LOAD's at which D to Q takes at most 10 % longer
 than with 2 ns of setup. A hold is the least offset of D's 50 % point after LOAD's at which the held Q moves
@@ -94,17 +99,20 @@ Results
 The figures below come from ``python -m skordel.characterise`` at both corners as ``make`` runs it, and the
 checks from ``signoff run signoff/skordel.toml --only liberty,arcs,rebuilt`` on the same build.
 
-========================================  =============================================================
-check                                     result
-========================================  =============================================================
-liberty (OpenSTA and Yosys read it, pins,  53 of 53 items passed
-areas and senses agree, specify values
-in range)
-arcs (each table at one grid point, each   155 of 155 items passed: 64 delays and slews (largest
-constraint worked and disturbed, pin       difference 0.9 %, D to Q fall of skordel_dicelatchiso_1 at
-capacitance, energy, leakage)              tt), 32 constraints, 14 capacitances, 22 energies, 23 leakages
-rebuilt (committed against rebuilt)        8 of 8 items passed
-========================================  =============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - check
+     - result
+   * - liberty (OpenSTA and Yosys read it, pins, areas and senses agree, specify values in range)
+     - 53 of 53 items passed
+   * - arcs (each table at one grid point, each constraint worked and disturbed, pin capacitance,
+       energy, leakage)
+     - 155 of 155 items passed: 64 delays and slews (largest difference 0.9 %, D to Q fall of
+       skordel_dicelatchiso_1 at tt), 32 constraints, 14 capacitances, 22 energies, 23 leakages
+   * - rebuilt (committed against rebuilt)
+     - 8 of 8 items passed
 
 Our latches against the kit's sg13g2_dlhq_1, read from both Liberty files at grid points they share
 (``make comparison``):

@@ -578,3 +578,22 @@ strikes on two nodes that include clkb or mq, and the characteriser at ss.
      - the documents carry the bench's figures and the measured hold; the pending row has its reason
      - the flip-flop documents
 
+
+Latch timing with driven inputs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - a kit buffer on LOAD or D lengthens LOAD to Q and D to Q rise and delays the hold past the
+       straight-ramp tables, and LOAD has no minimum pulse width
+     - medium
+     - documented
+     - the characterisation document, How it runs and Tables

@@ -211,22 +211,22 @@ Results
 The figures come from ``signoff run signoff/skordel.toml`` on the extracted netlist of the 36-site
 drawing, except the area and tracks, which are taken from the drawn cell.
 
-=====================================  ============  ============  =============================
-figure                                 tt            ss            run
-=====================================  ============  ============  =============================
-D to Q rise, fall (5 fF)               295, 319 ps   467, 506 ps   signoff bench delay_dicelatch
-sg13g2_dlhq_1 rise, fall, extracted    207, 182 ps   318, 280 ps   signoff bench delay_dicelatch
-delay ratio to sg13g2_dlhq_1           1.75          1.81          signoff spec, dicelatch_delay_ratio
-single-node flips, 48 strikes          0             0             signoff spec, seu_dicelatch
-Q glitches in the same strikes         0             0             signoff spec, seu_dicelatch
-pair critical charge, 50 ps            26.95 fC      20.31 fC      signoff spec, seu_dicelatch
-mixed pair critical charge, 50 ps      12.89 fC      9.77 fC       signoff spec, seu_dicelatch
-least pair drain separation            6.99 um                     signoff spec, pairs_dicelatch
-least mixed pair drain separation      9.49 um                     signoff spec, pairs_dicelatch
-pairs not in separate guard rings      0                           signoff spec, dicelatch_pair_rings
-area                                   87.09 um2                   signoff lvs
-Metal2 tracks a router can cross       21 of 36                    skordel.tracks on the cell
-=====================================  ============  ============  =============================
+===========================================  ============  ============  =============================
+figure                                       tt            ss            run
+===========================================  ============  ============  =============================
+D to Q rise, fall (100 ps ramp on D, 5 fF)   295, 319 ps   467, 506 ps   signoff bench delay_dicelatch
+sg13g2_dlhq_1 rise, fall, extracted          207, 182 ps   318, 280 ps   signoff bench delay_dicelatch
+delay ratio to sg13g2_dlhq_1                 1.75          1.81          signoff spec, dicelatch_delay_ratio
+single-node flips, 48 strikes                0             0             signoff spec, seu_dicelatch
+Q glitches in the same strikes               0             0             signoff spec, seu_dicelatch
+pair critical charge, 50 ps                  26.95 fC      20.31 fC      signoff spec, seu_dicelatch
+mixed pair critical charge, 50 ps            12.89 fC      9.77 fC       signoff spec, seu_dicelatch
+least pair drain separation                  6.99 um                     signoff spec, pairs_dicelatch
+least mixed pair drain separation            9.49 um                     signoff spec, pairs_dicelatch
+pairs not in separate guard rings            0                           signoff spec, dicelatch_pair_rings
+area                                         87.09 um2                   signoff lvs
+Metal2 tracks a router can cross             21 of 36                    skordel.tracks on the cell
+===========================================  ============  ============  =============================
 
 The 43-site drawing gave 279 and 310 ps at tt, 26.56 and 20.31 fC for the pairs and 13.28 and 9.77 fC for
 the mixed pairs in the same benches; the 31-site drawing without rings round its pass devices gave 286
